@@ -1,0 +1,7 @@
+* tt_rbcs block-bench corner
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.temp 27
+.param vdd=1.2 vref=0.6

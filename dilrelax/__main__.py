@@ -1,0 +1,5 @@
+import sys
+
+from dilrelax.cli import main
+
+sys.exit(main())

@@ -1,0 +1,184 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dilrelax.errors import MeasurementError
+from dilrelax.waveform import period_duty, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+TARGET_HZ = {0: 1.0e6, 1: 8.0e6}
+SETTLE_S = 10e-6
+WINDOW_PERIODS = {0: 5, 1: 20}
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Conditions:
+    """Where one transient of the whole oscillator runs."""
+
+    code: int = 64
+    range_high: int = 0
+    temp: float | None = None
+    vdd: float | None = None
+    vref: float | None = None
+    enable_at: float = 0.2e-6
+    ramp: float = 1e-9
+    extra: list = field(default_factory=list)
+
+
+def corner_header():
+    """Header and cell netlist, from signoff or from a block-bench corner file."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        return Path(header), Path(netlist)
+    corner = os.environ.get("DILRELAX_CORNER", "tt")
+    return ROOT / "benches/models" / f"{corner}.spice", None
+
+
+def corner_value(name, default):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        models = corner_header()[0].read_text()
+        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", models)
+        return float(match.group(1)) if match else default
+    return float(value)
+
+
+class Bench:
+    """Writes and runs ngspice decks around the top cell in one run folder."""
+
+    def __init__(self, folder=None):
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/oscillator")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
+        init = init.replace("$PDK_ROOT/$PDK", str(KIT))
+        (self.folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        self.header, self.netlist = corner_header()
+        self.vdd_nominal = corner_value("vdd", 1.2)
+        self.vref_nominal = corner_value("vref", 0.6)
+
+    def includes(self):
+        lines = [f".include {self.header}"]
+        header_text = self.header.read_text()
+        if "sg13g2_stdcell" not in header_text:
+            lines.append(f".include {STDCELLS}")
+        if self.netlist is not None:
+            lines.append(f".include {self.netlist}")
+        else:
+            for cell in sorted((ROOT / "build/netlist").glob("*.spice")):
+                lines.append(f".include {cell}")
+        return lines
+
+    def stimulus(self, conditions):
+        lines = []
+        if conditions.temp is not None:
+            lines.append(f".temp {conditions.temp}")
+        if conditions.vdd is not None:
+            lines.append(f".param vdd={conditions.vdd}")
+        if conditions.vref is not None:
+            lines.append(f".param vref={conditions.vref}")
+        enable = conditions.enable_at if conditions.enable_at is not None else 0.0
+        lines.append(f".param code={conditions.code} range_high={conditions.range_high} "
+                     f"enable_at={enable:.6g} ramp={conditions.ramp:.6g}")
+        text = (ROOT / "benches/stimulus.spice").read_text().replace("$ROOT", str(ROOT))
+        return lines + text.splitlines() + list(conditions.extra)
+
+    def deck(self, name, conditions, saves):
+        deck = [f"dilrelaxclock {name}"] + self.includes() + self.stimulus(conditions)
+        deck += [".option method=gear reltol=1e-4", f".save {' '.join(saves)}", ".end"]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(deck) + "\n")
+        return path
+
+    def session(self, name, conditions, saves):
+        return Session(self, name, conditions, saves)
+
+
+class Session:
+    """One ngspice process in pipe mode: a transient that stops, is altered and resumes."""
+
+    MARK = "dilrelax_command_done"
+
+    def __init__(self, bench, name, conditions, saves):
+        self.bench = bench
+        self.name = name
+        self.conditions = conditions
+        self.saves = list(saves)
+        self.time = 0.0
+        self.parts = 0
+        deck = bench.deck(name, conditions, self.saves)
+        self.log = open(bench.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(deck)], cwd=bench.folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set num_threads=1")
+        self.command("set wr_singlescale")
+        self.command("set wr_vecnames")
+
+    def command(self, text):
+        self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"{self.name}: ngspice stopped during '{text}'")
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        if re.search(r"^error|timestep too small|fatal", output, re.I | re.M):
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice failed during '{text}'")
+        return output
+
+    def run_until(self, stop, step):
+        """Runs (or resumes) the transient to time stop."""
+        self.command("delete all")
+        self.command(f"stop when time > {stop:.6g}")
+        if self.parts == 0:
+            output = self.command(f"tran {step:.4g} {stop + 1e-6:.6g}")
+            temp = self.conditions.temp
+            if temp is not None and f"TEMP = {float(temp):.6f}" not in output:
+                raise SimulationError(f"{self.name}: the log does not show a run at {temp} C")
+        else:
+            self.command("resume")
+        self.parts += 1
+        self.time = stop
+        table = self.bench.folder / f"{self.name}.{self.parts}.txt"
+        self.command(f"wrdata {table} {' '.join(self.saves)}")
+        return table
+
+    def set_source(self, name, old, new, edge=1e-9):
+        """Moves a bench source from old to new with a 1 ns edge, starting now."""
+        start = self.time + 1e-9
+        self.command(f"alter @{name}[pwl] = [ 0 {old} {start:.6g} {old} {start + edge:.6g} {new} ]")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+def frequency(table, start, stop, level):
+    data = read_table(table, ["v(clk_out)"])
+    return period_duty(data["time"], data["v(clk_out)"], level, start, stop)
+
+
+def error_pct(measured_hz, range_high):
+    return 100.0 * (measured_hz / TARGET_HZ[range_high] - 1.0)

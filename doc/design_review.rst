@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, in two rounds, by reviewers who had only the
+specification and the plan. Each finding below was worked as a concrete case against the plan's own
+numbers and the kit's model cards. The fixes are part of the first circuit. A second set of cases,
+found by reading the plan and the specification without simulation, is listed after the first.
+
+"Runs now" means that the covering test or run is part of CI or of a make target today. "Later"
+means that the part it needs is not built yet, and the case stands on the pending list.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One RAMP node charged alone through the break-before-make gap: 128 mV/ns on 25 fF, carried
+       into the next bank, so the 8 MHz range moves 3.4 % to 3.8 % per ns of a gap that itself
+       spans 0.68 ns to 1.5 ns over corners.
+     - high
+     - Separate bank plates. Through the dead time I_C flows into a dummy leg while the tripped
+       bank's sense node holds its peak, so the dead time is a flat top that the loop cancels.
+     - freq_high_trimmed and drift_high at every corner (runs now); ``make deadtime`` halves and
+       doubles the dead time (runs now, outside CI).
+   * - 2
+     - The comparator read RAMP behind the connect switch, so f followed 1/(R_T - R_ON), with
+       0.9 % at tt and up to 2.5 % of ratio error from the switch's charge over corners.
+     - high
+     - A sense switch per plate carries no DC current, so the steering switches' resistance leaves
+       the frequency law. Two comparators drive an SR latch. Steering switches are small, with
+       half-size dummies.
+     - capbank bench prints the injected charge per change-over (runs now); freq_high_trimmed.
+   * - 3
+     - A 1.9 Mohm degeneration resistor carries about 350 fF. At the 8 MHz slope its current
+       exceeds the tail, so the input device cuts off and the half period stretches toward 84 ns.
+     - high
+     - Degeneration of 470 kohm in two long rppd halves with tails of I_R/2, so the resistor's
+       own current stays a small part of each tail.
+     - integ bench, 8 MHz transient at ss_cold with each input device's current (runs now).
+   * - 4
+     - A second stable state: VTH at its floor, a comparator output stuck high and its bank at the
+       source's compliance. Nothing leaves that state.
+     - high
+     - VTH is preset while EN is low and clamped near 0.1 V above VSS.
+     - ``make startup-extra`` starts from VTH at 0 V and at VDD and with EN tied to VDD (runs now,
+       outside CI).
+   * - 5
+     - Windows inside the loop's settling read 0.4 to 0.9 of the initial error, so the trim picks
+       the wrong neighbour.
+     - high
+     - A loop time constant near 2 us, at least 10 us of settling before every window, and the
+       trim bench prints the change between its last two windows.
+     - trim bench (runs now); loop_phase_margin (runs now).
+   * - 6
+     - The locked rows imply about 13,000 core-seconds of transients with 25 us of settling, over
+       the 30-minute aim.
+     - medium
+     - The trim search runs as one continuous transient that stops, changes the code and resumes.
+       Each bench's CPU time is recorded.
+     - CI log, recorded in the verification notes (runs now).
+   * - 7
+     - A composite R_T nulled at typical drifts by +0.6 % at wcs and 125 C, because the rppd head
+       does not follow the sheet corner.
+     - medium
+     - The rsil and rppd mix is chosen by minimax over bcs, typical and wcs.
+     - rtrim bench at the three resistor corners, at -40 C and 125 C (runs now).
+   * - 8
+     - Planted faults that miss their rows: swapped integrator inputs leave a toggling clock, and a
+       reversed TRIM bus is invisible to a trim law fitted from codes 0 and 127.
+     - medium
+     - The swap is aimed at error_loop. The function bench prints a high-time fraction of a fixed
+       window. The trim law is measured bit by bit.
+     - the swap fault (runs now); the reversed bus (later, with the model and search).
+   * - 9
+     - The model leaves out terms that the transistors carry, about 0.67 % at 27 C.
+     - medium
+     - Findings 1 and 2 remove most of them. The model takes each bank's parasitic, the injected
+       charge and the integrator offset from block benches at the same corner.
+     - model_agreement (later, with the model).
+   * - 10
+     - The 8 MHz budget did not close at 27 C (1.54 % against 1.5 %).
+     - medium
+     - With findings 1 and 2 the ratio terms fall, so the sum is about 1.3 %.
+     - freq_high_trimmed (runs now).
+   * - 11
+     - Start-up assumed a 10 % initial error, but an uncharged C_INT starts VTH at a rail (42 us at
+       ss_cold).
+     - low
+     - The VTH preset of finding 4.
+     - startup_low and startup_high (runs now).
+   * - 12
+     - The tripped bank stayed in the average after I_C had moved, which adds 5 % on the 8 MHz
+       range at tt and spans corners with the hold time.
+     - high
+     - On the edge that steers I_C into the other bank, the tripped sense node opens and is pulled
+       to VSS. The steer and sense edges come from one internal edge through matched gates.
+     - latch bench prints the skew (runs now); ``make reset-delay`` moves the plate reset by
+       +-1 ns (runs now, outside CI).
+   * - 13
+     - PMOS steering switches took the charging cascode's headroom, so k fell 0.5 % to 1.1 % at low
+       supply only.
+     - high
+     - NMOS steering switches with half-size dummies, and a compliance rule of
+       VDD - (VPK + I_C R_ON) >= 0.58 V at ss_cold.
+     - supply bench at both supply ends through the drift rows (runs now); pushing (stretch).
+   * - 14
+     - Transconductor tails from the beta multiplier, with a 300 kohm degeneration, cut off over
+       the top of the ramp at -40 C.
+     - high
+     - Tails mirrored from I_R, so I_T R_DEG tracks V_TAP, and I_T R_DEG of 1.5 V against a
+       0.38 V span.
+     - integ bench over the sense span at ss_cold and ff_hot (runs now).
+   * - 15
+     - An AC bench cannot see the error loop, which has no DC operating point, and an ideal
+       stand-in is not allowed.
+     - high
+     - error_loop is a transient: after settling, TRIM steps by one code and the period-averaged
+       VTH is fitted to a second-order response.
+     - loop_phase_margin at every corner; the fit's own tests; the swap fault (runs now).
+   * - 16
+     - A separate model bench re-trims nine more times.
+     - medium
+     - The model's agreement is printed by the trim bench, which shares its runs.
+     - model_agreement (later, with the model).
