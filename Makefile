@@ -26,8 +26,7 @@ xschem/rtrim.sch: xschem/rtrim_gen.py
 
 # main job: the whole oscillator at typical, code 64, both ranges
 run: netlists
-	benches/run_block.sh benches/function.sp tt > /dev/null
-	SIGNOFF_DIR=build/blocks/function/tt SIGNOFF_VDD=1.2 python3 benches/function_post.py
+	DILRELAX_CORNER=tt python3 -m benches.function
 
 # one block bench at one corner: make block BENCH=capbank CORNER=tt
 block: netlists
@@ -44,3 +43,11 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# sensitivity runs outside the rows, one corner at a time: make deadtime CORNER=ss_cold
+VARIANTS = deadtime reset-delay startup-extra
+.PHONY: $(VARIANTS)
+$(VARIANTS): netlists
+	@mkdir -p build/variants
+	DILRELAX_CORNER=$(CORNER) python3 -m benches.variants $@ > build/variants/$@-$(CORNER).txt; \
+	  status=$$?; cat build/variants/$@-$(CORNER).txt; exit $$status

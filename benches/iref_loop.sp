@@ -9,7 +9,7 @@ Rreference vrefsource vref 10k
 
 Xbias vdd 0 en nbias pbias bias
 Xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 iref
-Xtrim vdd 0 vr tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
+Xtrim vdd 0 vr tap preset trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
 
 * code 64
 Rtrim6 vdd trim6 1k

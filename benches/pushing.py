@@ -1,23 +1,18 @@
 import sys
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Bench, Conditions, SimulationError, frequency
+from dilrelax.oscillator import Conditions, SimulationError, frequency, settled_run
 
 SUPPLIES = (1.08, 1.32)
-SETTLED = 25e-6
-WINDOW = 5e-6
+SETTLED = 16e-6
+WINDOW = 6e-6
 
 
 def main():
-    bench = Bench()
     measured = []
     try:
         for vdd in SUPPLIES:
-            session = bench.session(f"pushing_{vdd}", Conditions(code=64, range_high=0, vdd=vdd), ["v(clk_out)"])
-            try:
-                table = session.run_until(SETTLED, 2e-9)
-            finally:
-                session.close()
+            table, _ = settled_run(f"pushing_{vdd}", Conditions(code=64, range_high=0, vdd=vdd), SETTLED)
             measured.append(frequency(table, SETTLED - WINDOW, SETTLED, vdd / 2).frequency)
             print(f"f_{int(round(vdd * 100))}_hz = {measured[-1]:.6g}")
     except (MeasurementError, SimulationError) as error:

@@ -3,16 +3,17 @@ import subprocess
 import sys
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Bench, Conditions, SimulationError, error_pct, frequency
+from dilrelax.oscillator import Bench, Conditions, SimulationError, error_pct, frequency, retrying, settled_run
 from dilrelax.trimlaw import TrimLaw
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
-LOW_SETTLED = 25e-6
-STEP_SETTLE = 10e-6
-LOW_WINDOW = 5e-6
-HIGH_SETTLED = 20e-6
-HIGH_WINDOW = 2.5e-6
+SETTLE = 10e-6
+LOW_WINDOW = 6e-6
+HIGH_WINDOW = 3e-6
+LOW_SETTLED = SETTLE + 2 * LOW_WINDOW
+HIGH_SETTLED = SETTLE + 2 * HIGH_WINDOW
+STEP = 10e-9
 
 
 def resistor_table(bench):
@@ -22,7 +23,7 @@ def resistor_table(bench):
     lines += [f".temp {TRIM_TEMP}", f"vdd vdd 0 {TRIM_VDD}", "vtap tap 0 0.1"]
     for bit in range(7):
         lines.append(f"vtrim{bit} trim{bit} 0 0")
-    lines.append("xrtrim vdd 0 vr tap " + " ".join(f"trim{bit}" for bit in range(6, -1, -1)) + " rtrim")
+    lines.append("xrtrim vdd 0 vr tap preset " + " ".join(f"trim{bit}" for bit in range(6, -1, -1)) + " rtrim")
     lines += [".control", "set num_threads=1"]
     for code in codes:
         for bit in range(7):
@@ -49,7 +50,7 @@ def low_range_trim(bench, law, level):
     conditions = Conditions(code=64, range_high=0, temp=TRIM_TEMP, vdd=TRIM_VDD)
     session = bench.session("trim_low", conditions, ["v(clk_out)"])
     try:
-        table = session.run_until(LOW_SETTLED, 2e-9)
+        table = session.run_until(LOW_SETTLED, STEP)
         before = frequency(table, LOW_SETTLED - 2 * LOW_WINDOW, LOW_SETTLED - LOW_WINDOW, level).frequency
         measured = {64: frequency(table, LOW_SETTLED - LOW_WINDOW, LOW_SETTLED, level).frequency}
         change = 100.0 * (measured[64] / before - 1.0)
@@ -69,8 +70,8 @@ def low_range_trim(bench, law, level):
                 new_level = TRIM_VDD if (new >> bit) & 1 else 0.0
                 if old_level != new_level:
                     session.set_source(f"vtrim{bit}", old_level, new_level)
-            start = session.time + STEP_SETTLE
-            table = session.run_until(start + LOW_WINDOW, 2e-9)
+            start = session.time + SETTLE
+            table = session.run_until(start + LOW_WINDOW, STEP)
             measured[new] = frequency(table, start, start + LOW_WINDOW, level).frequency
             code = new
     finally:
@@ -80,14 +81,10 @@ def low_range_trim(bench, law, level):
     return best, measured, change
 
 
-def settled(bench, code, range_high, temp, vdd, level):
+def settled(code, range_high, temp, vdd, level):
     conditions = Conditions(code=code, range_high=range_high, temp=temp, vdd=vdd)
     stop, window = (HIGH_SETTLED, HIGH_WINDOW) if range_high else (LOW_SETTLED, LOW_WINDOW)
-    session = bench.session(f"settled_{'high' if range_high else 'low'}", conditions, ["v(clk_out)"])
-    try:
-        table = session.run_until(stop, 1e-9 if range_high else 2e-9)
-    finally:
-        session.close()
+    table, _ = settled_run(f"settled_{'high' if range_high else 'low'}", conditions, stop)
     before = frequency(table, stop - 2 * window, stop - window, level).frequency
     after = frequency(table, stop - window, stop, level).frequency
     return after, 100.0 * (after / before - 1.0)
@@ -99,16 +96,16 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", bench.vdd_nominal))
     try:
         law = resistor_table(bench)
-        code, measured, change = low_range_trim(bench, law, TRIM_VDD / 2)
+        code, measured, change = retrying(lambda fresh: low_range_trim(fresh, law, TRIM_VDD / 2))
         print(f"code = {code}")
         print(f"trim_window_change_pct = {change:.4f}")
 
         if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
             low = measured[code]
         else:
-            low, change = settled(bench, code, 0, temp, vdd, vdd / 2)
+            low, change = settled(code, 0, temp, vdd, vdd / 2)
             print(f"low_window_change_pct = {change:.4f}")
-        high, change = settled(bench, code, 1, temp, vdd, vdd / 2)
+        high, change = settled(code, 1, temp, vdd, vdd / 2)
         print(f"high_window_change_pct = {change:.4f}")
     except (MeasurementError, SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)

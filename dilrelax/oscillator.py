@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,11 +13,15 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TARGET_HZ = {0: 1.0e6, 1: 8.0e6}
+ROBUST_CHGTOL = "1e-16"
 SETTLE_S = 10e-6
+STEP = 10e-9
 WINDOW_PERIODS = {0: 5, 1: 20}
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, stalled=False):
+        super().__init__(message)
+        self.stalled = stalled
 
 
 @dataclass
@@ -31,6 +36,7 @@ class Conditions:
     enable_at: float = 0.2e-6
     ramp: float = 1e-9
     extra: list = field(default_factory=list)
+    replace: dict = field(default_factory=dict)
 
 
 def corner_header():
@@ -55,13 +61,20 @@ def corner_value(name, default):
 class Bench:
     """Writes and runs ngspice decks around the top cell in one run folder."""
 
-    def __init__(self, folder=None):
-        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/oscillator")
+    def __init__(self, folder=None, overrides=None, robust=False):
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/oscillator").resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
+        # cell netlists changed for a sensitivity run, written beside the decks
+        self.overrides = {}
+        for cell, text in (overrides or {}).items():
+            path = self.folder / f"{cell}.override.spice"
+            path.write_text(text)
+            self.overrides[cell] = path
         init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
         init = init.replace("$PDK_ROOT/$PDK", str(KIT))
         (self.folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
         self.header, self.netlist = corner_header()
+        self.robust = robust
         self.vdd_nominal = corner_value("vdd", 1.2)
         self.vref_nominal = corner_value("vref", 0.6)
 
@@ -71,10 +84,12 @@ class Bench:
         if "sg13g2_stdcell" not in header_text:
             lines.append(f".include {STDCELLS}")
         if self.netlist is not None:
+            if self.overrides:
+                raise SimulationError("cell overrides apply to block-bench corners only")
             lines.append(f".include {self.netlist}")
         else:
             for cell in sorted((ROOT / "build/netlist").glob("*.spice")):
-                lines.append(f".include {cell}")
+                lines.append(f".include {self.overrides.get(cell.stem, cell)}")
         return lines
 
     def stimulus(self, conditions):
@@ -89,11 +104,21 @@ class Bench:
         lines.append(f".param code={conditions.code} range_high={conditions.range_high} "
                      f"enable_at={enable:.6g} ramp={conditions.ramp:.6g}")
         text = (ROOT / "benches/stimulus.spice").read_text().replace("$ROOT", str(ROOT))
-        return lines + text.splitlines() + list(conditions.extra)
+        stimulus = text.splitlines()
+        for old, new in conditions.replace.items():
+            hits = [number for number, line in enumerate(stimulus) if line.startswith(old)]
+            if len(hits) != 1:
+                raise SimulationError(f"stimulus has {len(hits)} lines starting with '{old}'")
+            stimulus[hits[0]] = new
+        return lines + stimulus + list(conditions.extra)
 
     def deck(self, name, conditions, saves):
         deck = [f"dilrelaxclock {name}"] + self.includes() + self.stimulus(conditions)
-        deck += [".option method=gear reltol=1e-4", f".save {' '.join(saves)}", ".end"]
+        options = (ROOT / "benches/options.spice").read_text()
+        if self.robust:
+            options = re.sub(r"chgtol=\S+", f"chgtol={ROBUST_CHGTOL}", options)
+        deck += options.splitlines()
+        deck += [f".save {' '.join(saves)}", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(deck) + "\n")
         return path
@@ -106,6 +131,7 @@ class Session:
     """One ngspice process in pipe mode: a transient that stops, is altered and resumes."""
 
     MARK = "dilrelax_command_done"
+    LENGTH = 500e-6
 
     def __init__(self, bench, name, conditions, saves):
         self.bench = bench
@@ -137,9 +163,11 @@ class Session:
                 break
             lines.append(line)
         output = "".join(lines)
-        if re.search(r"^error|timestep too small|fatal", output, re.I | re.M):
+        stalled = re.search(r"timestep too small.*", output, re.I)
+        if stalled or re.search(r"^error|fatal", output, re.I | re.M):
             self.close()
-            raise SimulationError(f"{self.name}: ngspice failed during '{text}'")
+            reason = stalled.group(0) if stalled else "error"
+            raise SimulationError(f"{self.name}: ngspice failed during '{text}': {reason}", stalled=bool(stalled))
         return output
 
     def run_until(self, stop, step):
@@ -147,7 +175,8 @@ class Session:
         self.command("delete all")
         self.command(f"stop when time > {stop:.6g}")
         if self.parts == 0:
-            output = self.command(f"tran {step:.4g} {stop + 1e-6:.6g}")
+            # the stop breakpoints end each part, so the analysis itself runs long
+            output = self.command(f"tran {step:.4g} {self.LENGTH:.6g}")
             temp = self.conditions.temp
             if temp is not None and f"TEMP = {float(temp):.6f}" not in output:
                 raise SimulationError(f"{self.name}: the log does not show a run at {temp} C")
@@ -182,3 +211,25 @@ def frequency(table, start, stop, level):
 
 def error_pct(measured_hz, range_high):
     return 100.0 * (measured_hz / TARGET_HZ[range_high] - 1.0)
+
+
+def retrying(work, folder=None, overrides=None):
+    """Runs work(bench), and once more with the tighter charge tolerance if ngspice stalls."""
+    try:
+        return work(Bench(folder, overrides))
+    except SimulationError as error:
+        if not error.stalled:
+            raise
+        print(f"{error}; run again with chgtol={ROBUST_CHGTOL}", file=sys.stderr)
+    return work(Bench(folder, overrides, robust=True))
+
+
+def settled_run(name, conditions, length, saves=("v(clk_out)",), folder=None, overrides=None):
+    """One transient from power-up to length; returns the table it wrote and the bench."""
+    def work(bench):
+        session = bench.session(name, conditions, list(saves))
+        try:
+            return session.run_until(length, STEP), bench
+        finally:
+            session.close()
+    return retrying(work, folder, overrides)

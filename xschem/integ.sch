@@ -88,11 +88,11 @@ C {lab_pin.sym} 780 400 0 0 {name=l41 lab=NBIAS}
 C {lab_pin.sym} 820 370 0 1 {name=l42 lab=limit}
 C {lab_pin.sym} 820 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 400 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=CINT1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-T {2 x 2 pF, tau = 2*C_INT/G_M near 2 us} 1120 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=CINT1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+T {C_INT 2 pF as two 1 pF units; with G_M near 2 uS, tau = 2 C_INT/G_M is near 2 us} 1120 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 70 0 0 {name=l45 lab=sumY}
 C {lab_pin.sym} 1100 130 0 0 {name=l46 lab=VTH}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CINT2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CINT2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l47 lab=sumY}
 C {lab_pin.sym} 1300 130 0 0 {name=l48 lab=VTH}
 T {VTH clamp near 0.1 V} 600 560 0 0 0.3 0.3 {}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 2190 280 0 1 {name=l96 lab=started}
 C {lab_pin.sym} 2190 300 0 1 {name=l97 lab=presetOn}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 500 0 0 {name=xcountOne VDD=VDD VSS=VSS prefix=sg13g2_ }
 T {ripple counter of SENSEB edges} 2020 560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2010 480 0 0 {name=l98 lab=SENSEB}
+C {lab_pin.sym} 2010 480 0 0 {name=l98 lab=countClock}
 C {lab_pin.sym} 2010 500 0 0 {name=l99 lab=countOneB}
 C {lab_pin.sym} 2010 520 0 0 {name=l100 lab=EN}
 C {lab_pin.sym} 2190 480 0 1 {name=l101 lab=countOne}
@@ -181,3 +181,8 @@ C {lab_pin.sym} 2010 700 0 0 {name=l104 lab=countTwoB}
 C {lab_pin.sym} 2010 720 0 0 {name=l105 lab=EN}
 C {lab_pin.sym} 2190 680 0 1 {name=l106 lab=countTwo}
 C {lab_pin.sym} 2190 700 0 1 {name=l107 lab=countTwoB}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 2100 900 0 0 {name=xcountGate VDD=VDD VSS=VSS prefix=sg13g2_ }
+T {counter clock stops once the preset is released, so the flops are quiet in steady state} 2020 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2040 880 0 0 {name=l200 lab=SENSEB}
+C {lab_pin.sym} 2040 920 0 0 {name=l201 lab=presetOn}
+C {lab_pin.sym} 2160 900 0 1 {name=l202 lab=countClock}

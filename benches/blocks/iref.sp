@@ -11,7 +11,7 @@ Rreference vrefsource vref 10k
 Xbias vddbias 0 en nbias pbias bias
 Xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 iref
 Vstring vr vrload 0
-Xtrim vdd 0 vrload tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
+Xtrim vdd 0 vrload tap preset trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
 Vtrimhigh trimhigh 0 {vdd}
 Rtrim6 trimhigh trim6 1k
 Rtrim5 trim5 0 1k

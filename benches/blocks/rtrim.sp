@@ -4,7 +4,7 @@ rtrim block bench: trim law, switch resistance and temperature residual
 Vsupply vdd 0 {vdd}
 Vreference reference 0 {vref}
 Vsense reference vr 0
-Xtrim vdd 0 vr tap trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
+Xtrim vdd 0 vr tap preset trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
 
 Vbit6 drive6 0 0
 Vbit5 drive5 0 0
