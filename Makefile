@@ -32,13 +32,13 @@ run: netlists
 block: netlists
 	benches/run_block.sh benches/blocks/$(BENCH).sp $(CORNER)
 
-pytest:
+pytest: netlists
 	python3 -m pytest -q tests
 
 signoff: netlists
 	signoff run signoff/dilrelaxclock.toml
 
-test: pytest signoff
+test: netlists pytest signoff
 	@cat signoff/pending
 
 clean:

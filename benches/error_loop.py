@@ -15,7 +15,7 @@ STEP = 10e-9
 NOISE_FLOOR = 0.3e-3
 
 # VTH this close to the clamp or to VDD means the loop has run away
-RAIL_MARGIN = 0.15
+RAIL_MARGIN = 0.2
 CLAMP = 0.1
 
 
@@ -36,13 +36,13 @@ def period_means(time, clock, value, level):
     return np.array(centres), np.array(means)
 
 
-def check_running(time, clock, vth, level, vdd, step_at):
-    """Tells a loop that has run to a rail from one that settled."""
-    before = time >= step_at - 5e-6
-    rising, _ = crossings(time[before], clock[before], level)
-    late = float(np.mean(vth[before]))
-    if late < CLAMP + RAIL_MARGIN or late > vdd - RAIL_MARGIN or rising.size < 3:
-        raise LoopRanAway(f"VTH sits at {late:.3f} V with {rising.size} clock edges in the last 5 us before the step")
+def check_running(time, clock, vth, level, vdd, until):
+    """Tells a loop that has run to a rail, or stopped the clock, from one that is still working."""
+    late = time >= until - 5e-6
+    rising, _ = crossings(time[late], clock[late], level)
+    mean = float(np.mean(vth[late]))
+    if mean < CLAMP + RAIL_MARGIN or mean > vdd - RAIL_MARGIN or rising.size < 3:
+        raise LoopRanAway(f"VTH sits at {mean:.3f} V with {rising.size} clock edges in the 5 us before {until * 1e6:.1f} us")
 
 
 def step_response(bench, name, range_high, step_at, record):
@@ -60,6 +60,7 @@ def step_response(bench, name, range_high, step_at, record):
     finally:
         session.close()
     data = read_table(table, saves)
+    check_running(data["time"], data["v(clk_out)"], data["v(xdut.vth)"], level, bench.vdd_nominal, step_at + record)
     centres, means = period_means(data["time"], data["v(clk_out)"], data["v(xdut.vth)"], level)
     keep = centres > step_at - 5e-6
     return fit_second_order(centres[keep], means[keep], step_at, noise_floor=NOISE_FLOOR,

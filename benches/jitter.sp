@@ -1,10 +1,8 @@
 jitter: rms period jitter on the low range, an estimate from .noise
 * ngspice has no periodic noise analysis and its devices are silent in
-* transient, so the jitter is estimated from .noise runs at operating points
-* that stand for the moments that set the period: the bank at mid-ramp for
-* the charging current, a comparator held at its trip for the threshold
-* crossing, the integrator balanced at its mean input for VTH, and bank B in
-* reset for the plate's starting voltage.
+* transient, so this is an estimate from .noise at operating points that
+* stand for the moments that set the period: plate A at mid-ramp, comparator
+* A at its trip and the integrator balanced with VTH at the ramp peak.
 .csparam period=1u record=10m
 
 * supply and pins
@@ -14,7 +12,7 @@ renable enablesource en 1k
 vrange rangesource 0 0
 rrange rangesource range 1k
 
-* the reference's own noise belongs to the bench, so its 10 kohm is noiseless
+* the reference's own noise is not the IP's, so its 10 kohm is noiseless
 vreference referencesource 0 {vref}
 rreference referencesource vref 10k noisy=0
 
@@ -58,7 +56,8 @@ vsense sensesource 0 dc 0.1 ac 1
 rsna sensesource sna 5k
 rsnb sensesource snb 5k
 
-* comparator A near its trip, INM from a noiseless stand-in for VTH
+* comparator A at its trip, INM through a noiseless 10 kohm because VTH
+* noise is taken from the integrator
 vinp inpsource 0 dc 0.4 ac 1
 rinp inpsource inp 5k
 vinm inmsource 0 0.4
@@ -91,10 +90,10 @@ xchecksil checksil 0 0 rsil w=0.5e-6 l=14.14e-6 m=1 b=0
 rcheckideal checksource checkideal 1g noisy=0
 rideal checkideal 0 10k
 
-* the integrator's start flop must hold started high, because the preset
-* state shorts the first stage. Nodesets are lost in gmin stepping, so a
-* noiseless 1 kohm on the slave node of that flop picks the state, and the
-* run checks that it carries no current in the state it picks.
+* The integrator's start flop must hold started high, because the preset
+* state shorts its first stage. Nodesets are lost in gmin stepping, so a
+* noiseless 1 kohm on the flop's slave node picks the state, and the run
+* checks that it carries only leakage there.
 vstart startsource 0 {vdd}
 rstart startsource xinteg.xstarted.net5 1k noisy=0
 
@@ -118,7 +117,7 @@ if started < 0.9*supply or force_na > 100
   quit 1
 end
 
-* bank capacitance from the plate admittance at 100 kHz
+* bank capacitance from the plate admittance, and the ramp peak for 1 MHz
 noise v(plate, midsource) vmid lin 2 100k 200k
 setplot previous
 set run = $curplot
@@ -282,7 +281,12 @@ noise v(vth) vsense dec 20 $&fstart 1g
 setplot previous
 set threshold = $curplot
 
-* weights on the common grid
+* The comparator's input noise is weighted by its first stage and by the
+* loop, which cancels slow offsets, and the two trips add as independent.
+* The charging current is averaged over a whole period. VTH noise moves both
+* trips of a period and the loop passes it below crossover, so it counts in
+* full down to the record's lowest frequency (10^4 periods). The reset of a
+* plate adds the bank's kT/C once per half period.
 setplot $threshold
 let f = real(frequency)
 let n = length(f)
@@ -329,7 +333,13 @@ echo "charging current $&current_a A rms, $&b_pct %"
 echo "threshold $&threshold_v V rms, $&c_pct %"
 echo "plate reset $&reset_v V rms, $&d_pct %"
 echo "loop crossover near $&crossover Hz"
+let period_jitter_pct = -1
 let period_jitter_pct = sqrt(a_pct^2 + b_pct^2 + c_pct^2 + d_pct^2)
-echo "period_jitter_pct = $&period_jitter_pct"
+if period_jitter_pct > 0 and period_jitter_pct < 100
+  echo "period_jitter_pct = $&period_jitter_pct"
+else
+  echo "error: jitter bench, no figure from the noise runs"
+  quit 1
+end
 .endc
 .end

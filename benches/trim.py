@@ -15,6 +15,9 @@ LOW_SETTLED = SETTLE + 2 * LOW_WINDOW
 HIGH_SETTLED = SETTLE + 2 * HIGH_WINDOW
 STEP = 10e-9
 
+# one code is about 0.47 % near code 64
+HALF_CODE = 0.0024
+
 
 def resistor_table(bench):
     """R_T at code 0 and each bit alone at 27 C, from a DC run of rtrim."""
@@ -56,15 +59,9 @@ def low_range_trim(bench, law, level):
         change = 100.0 * (measured[64] / before - 1.0)
 
         code = 64
-        predicted = law.predict(64, measured[64], 1.0e6)
-        for step in ("predicted", "neighbour"):
-            if step == "predicted":
-                new = predicted
-            else:
-                # a higher code lowers the frequency
-                new = predicted + 1 if measured[predicted] > 1.0e6 else predicted - 1
-            if new in measured or not 0 <= new <= 127:
-                continue
+
+        def measure(new):
+            nonlocal code, table
             for bit in range(7):
                 old_level = TRIM_VDD if (code >> bit) & 1 else 0.0
                 new_level = TRIM_VDD if (new >> bit) & 1 else 0.0
@@ -74,6 +71,22 @@ def low_range_trim(bench, law, level):
             table = session.run_until(start + LOW_WINDOW, STEP)
             measured[new] = frequency(table, start, start + LOW_WINDOW, level).frequency
             code = new
+
+        # the prediction, corrected once from its own run when it lands more than half a code away
+        predicted = law.predict(64, measured[64], 1.0e6)
+        for _ in range(2):
+            if predicted in measured or not 0 <= predicted <= 127:
+                break
+            measure(predicted)
+            if abs(measured[predicted] / 1.0e6 - 1.0) < HALF_CODE:
+                break
+            predicted = law.predict(predicted, measured[predicted], 1.0e6)
+
+        # the nearer neighbour; a higher code lowers the frequency
+        best = min(measured, key=lambda c: abs(measured[c] - 1.0e6))
+        neighbour = best + 1 if measured[best] > 1.0e6 else best - 1
+        if neighbour not in measured and 0 <= neighbour <= 127:
+            measure(neighbour)
     finally:
         session.close()
 

@@ -148,6 +148,8 @@ class Session:
         self.command("set num_threads=1")
         self.command("set wr_singlescale")
         self.command("set wr_vecnames")
+        # steps of a few femtoseconds occur at the edges, so time needs more than the default digits
+        self.command("set numdgt=12")
 
     def command(self, text):
         self.process.stdin.write(f"{text}\necho {self.MARK}\n")

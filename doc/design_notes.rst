@@ -44,3 +44,32 @@ Threshold wobble from the cascode gate
    VR moved by 15 mV at each change-over, because the mirror cascode gate couples to the charging
    node through the steering switch. A 1 pF cap_cmim from the cascode gate to VDD (CCASCODE in iref)
    holds it.
+
+Integrator error of 12 % from its second stage
+   At code 64 the first oscillator ran 10 % slow at tt and 18 % slow at ff_hot, because the mean
+   of the two sense nodes settled 24 mV (tt) above twice TAP instead of on it. With the recorded
+   sense waveforms replayed into the integrator alone, it balanced at the same error, so the fault
+   was in the integrator. Its DC gain from one sense node to VTH was only 45 V/V, because the
+   first-stage NMOS mirror sat near its triode edge, and MGAIN's source stood on the triode drop
+   of MLIMIT while the replica's source was at VSS, so sumY had to sit about 15 mV above sumX.
+   With G_M at 3.7 uS the Miller current at the end of each ramp also exceeded the 0.8 uA that
+   MLOAD can give, so the second stage clipped the top of every ramp.
+
+   First fix: the degeneration was doubled to two 470 kohm halves (G_M 2 uS, as planned), the
+   mirror and second stage were given 4 um channels, the second stage runs at 1.07 uA and the
+   replica's source stands on a copy of MLIMIT. The tt error fell to 3.7 %, but at ff_hot the
+   mirror's VGS was only 69 mV, below 4 kT/q, so the mirror left saturation and the sense mean
+   sat 76 mV above twice TAP.
+
+   Second fix: the mirror is three fingers of 6/8 um (w/l 2.25) and the second-stage devices one
+   such finger, so VGS runs from 0.17 V at ff_hot to 0.32 V at ss_cold. The sense mean now sits
+   +0.7 mV (tt), +5.7 mV (ff_hot) and -2.5 mV (ss_cold) from twice TAP, and the low range at code
+   64 runs at 0.984 MHz, 1.154 MHz and 0.843 MHz, against 1/(8 R_T C) from the rtrim and capbank
+   benches of 1.006, 1.219 and 0.846 MHz. These figures come from 16 us low-range transients with
+   the function bench's stimulus that saved TAP, the sense nodes and VTH, at commit-time netlists
+   of the integrator described here.
+
+Loop time constant
+   With the degeneration of the first circuit, G_M was 3.7 uS rather than the planned 2 uS, so
+   C_INT of 2 pF gave tau of 1.1 us. After the degeneration was doubled, tau is 2 C_INT/G_M = 2 us
+   with the same C_INT, as planned.

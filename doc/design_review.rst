@@ -130,3 +130,63 @@ Findings of the plan review
      - medium
      - The model's agreement is printed by the trim bench, which shares its runs.
      - model_agreement (later, with the model).
+
+Cases of the second reading
+---------------------------
+
+These cases were found by reading the plan and the specification, without simulation. Each is
+kept here with what the project did about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 1 % tail or load mismatch in one transconductor is about 10 mV of integrator offset, a
+       frequency error of several per cent that drifts with temperature, and mismatch is run only
+       on the span at typical, where the margin hides it.
+     - high
+     - The tails of each transconductor are identical mirrors of the same drive, and the load is a
+       replica-biased mirror, so the systematic part is small (a static offset of -0.6 mV at tt
+       with a common input). Mismatch on the trimmed drift and on the span at the bcs and wcs
+       corners is not run yet; chopping the two branches is not built.
+     - trim_span_mismatch (runs now); mismatch on drift (later, listed as pending).
+   * - 2
+     - The multi-bit count crosses from the oscillator clock into the reference clock bit by bit,
+       and can be read torn while the counter still runs.
+     - high
+     - The trim logic is not built. Its description requires a 'counter stopped' flag that crosses
+       through two flops, after which the frozen count is read.
+     - logic_bench and trim_search (later, with the logic).
+   * - 3
+     - With EN tied to VDD the preset never acts and the clamp alone prevents the self-holding
+       state, yet no bench starts that way.
+     - high
+     - ``make startup-extra`` starts both ranges with EN tied to VDD, from VTH at 0 V, at VDD and
+       free. The locked startup rows still raise EN at the end of the ramp.
+     - ``make startup-extra`` (runs now, outside CI, one corner per call).
+   * - 4
+     - A start-up record of 35 us cannot show a miss of the 50 us limit, because its final value
+       is taken from its own end.
+     - medium
+     - The startup bench ends each record with two windows and fails when their frequencies
+       differ by more than 0.1 %, so a slow tail cannot pass as settled.
+     - startup_low and startup_high (runs now).
+   * - 5
+     - Slow transistors with low R and C need a code near 113 and a VPK of 0.48 V, which leaves
+       about 44 mV for the transconductor tail at -40 C and 1.08 V.
+     - medium
+     - Not run yet. The locked corners pair slow transistors with high R and C.
+     - listed as pending until a crossing corner is run.
+   * - 6
+     - Degeneration resistors built from 648 ohm segments would add about 1,500 resistor
+       instances to every transient.
+     - medium
+     - Each 470 kohm degeneration is two long rppd segments, so the whole netlist holds 69
+       resistor instances. The CPU time of each bench is recorded from the CI log.
+     - verification notes (runs now).

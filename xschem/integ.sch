@@ -32,11 +32,11 @@ C {lab_pin.sym} 180 0 0 0 {name=l5 lab=TAP}
 C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=IT2}
 C {lab_pin.sym} 220 0 0 1 {name=l7 lab=IT2}
 C {lab_pin.sym} 220 30 0 1 {name=l8 lab=sumY}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RDA1 w=0.5e-6 l=451.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {two halves of 235 kohm, I_T*R_DEG = 1.5 V against a 0.38 V span} 20 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RDA1 w=0.5e-6 l=903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {two halves of 470 kohm: G_M near 2 uS, and a tail runs dry only past 1.5 V, against a 0.38 V span} 20 -130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=IT1}
 C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=degenA}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RDA2 w=0.5e-6 l=451.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RDA2 w=0.5e-6 l=903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l11 lab=degenA}
 C {lab_pin.sym} 0 30 0 0 {name=l12 lab=IT2}
 T {transconductor B: sense B against TAP, tails IT3 and IT4} -200 160 0 0 0.3 0.3 {}
@@ -50,46 +50,46 @@ C {lab_pin.sym} 180 300 0 0 {name=l17 lab=TAP}
 C {lab_pin.sym} 220 270 0 1 {name=l18 lab=IT4}
 C {lab_pin.sym} 220 300 0 1 {name=l19 lab=IT4}
 C {lab_pin.sym} 220 330 0 1 {name=l20 lab=sumY}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RDB1 w=0.5e-6 l=451.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RDB1 w=0.5e-6 l=903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l21 lab=IT3}
 C {lab_pin.sym} 0 230 0 0 {name=l22 lab=degenB}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RDB2 w=0.5e-6 l=451.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RDB2 w=0.5e-6 l=903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l23 lab=degenB}
 C {lab_pin.sym} 0 330 0 0 {name=l24 lab=IT4}
 T {summing mirror: both sense sides into sumX, both TAP sides into sumY} -200 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 600 0 0 {name=MN1 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {w/l 20 keeps VGS near 0.2 V so the inputs stay saturated with sense at 0 V, l 2u against DIBL} -160 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 600 0 0 {name=MN1 l=8u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w/l 2.25: VGS from 0.17 V (ff_hot) to 0.32 V (ss_cold), above 4 kT/q so the mirror stays saturated and below the inputs' drain limit; l 8u for output resistance} -160 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} -220 600 0 0 {name=l25 lab=sumX}
 C {lab_pin.sym} -180 570 0 1 {name=l26 lab=sumX}
 C {lab_pin.sym} -180 630 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} -180 600 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MN2 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MN2 l=8u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matched to MN1} 240 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 600 0 0 {name=l29 lab=sumX}
 C {lab_pin.sym} 220 570 0 1 {name=l30 lab=sumY}
 C {lab_pin.sym} 220 630 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 220 600 0 1 {name=l32 lab=VSS}
 T {second stage and Miller integrating capacitor} 600 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MLOAD l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MLOAD l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {mirrors the replica, so VTH is left alone until the tails run} 840 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 0 0 0 {name=l33 lab=loadReference}
 C {lab_pin.sym} 820 -30 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 820 30 0 1 {name=l36 lab=VTH}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MGAIN l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one MN1 finger at one MN1 finger's current, so sumY sits at sumX} 840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MGAIN l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one MN1 finger at its current from MLOAD, so sumY sits at sumX} 840 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 200 0 0 {name=l37 lab=sumY}
 C {lab_pin.sym} 820 170 0 1 {name=l38 lab=VTH}
 C {lab_pin.sym} 820 230 0 1 {name=l39 lab=limit}
 C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MLIMIT l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {16 NBIAS units: 4 uA, above the first-stage current through C_INT, yet small enough for the clamp to win} 840 440 0 0 0.2 0.2 {}
+T {16 NBIAS units: 4 uA, above the standing 1.07 uA plus the Miller current of the sawtooth, yet small enough for the clamp to win} 840 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 400 0 0 {name=l41 lab=NBIAS}
 C {lab_pin.sym} 820 370 0 1 {name=l42 lab=limit}
 C {lab_pin.sym} 820 430 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 400 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=CINT1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {C_INT 2 pF as two 1 pF units; with G_M near 2 uS, tau = 2 C_INT/G_M is near 2 us} 1120 140 0 0 0.2 0.2 {}
+T {C_INT 2 pF as two 1 pF units; G_M is 3.7 uS, so tau = 2 C_INT/G_M is 1.1 us and 10 us of settling is 9 tau} 1120 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 70 0 0 {name=l45 lab=sumY}
 C {lab_pin.sym} 1100 130 0 0 {name=l46 lab=VTH}
 C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CINT2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
@@ -148,13 +148,13 @@ C {lab_pin.sym} 1620 470 0 1 {name=l82 lab=enB}
 C {lab_pin.sym} 1620 530 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1620 500 0 1 {name=l84 lab=VSS}
 T {second-stage bias, a replica of one summing-mirror finger} 600 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MREPLICA l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one MN1 finger, 0.8 uA} 840 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MREPLICA l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one MN1 finger, 1.07 uA, its source on a copy of MLIMIT as MGAIN's is} 840 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -200 0 0 {name=l85 lab=sumX}
 C {lab_pin.sym} 820 -230 0 1 {name=l86 lab=loadReference}
-C {lab_pin.sym} 820 -170 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 820 -170 0 1 {name=l87 lab=replicaLimit}
 C {lab_pin.sym} 820 -200 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MLOADDIODE l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MLOADDIODE l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matched to MLOAD} 840 -390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 -350 0 0 {name=l89 lab=loadReference}
 C {lab_pin.sym} 820 -380 0 1 {name=l90 lab=VDD}
@@ -186,3 +186,9 @@ T {counter clock stops once the preset is released, so the flops are quiet in st
 C {lab_pin.sym} 2040 880 0 0 {name=l200 lab=SENSEB}
 C {lab_pin.sym} 2040 920 0 0 {name=l201 lab=presetOn}
 C {lab_pin.sym} 2160 900 0 1 {name=l202 lab=countClock}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MLIMITR l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of MLIMIT under the replica, so both second-stage sources sit at the same voltage} 1040 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 -200 0 0 {name=l203 lab=NBIAS}
+C {lab_pin.sym} 1020 -230 0 1 {name=l204 lab=replicaLimit}
+C {lab_pin.sym} 1020 -170 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 1020 -200 0 1 {name=l206 lab=VSS}

@@ -91,8 +91,11 @@ set supply = "$&supply"
 op
 let vtap = v(tap)
 set vtap = "$&vtap"
-let preset_na = 1e9*(@n.xinteg.xmpn.nsg13_lv_nmos[ids] + @n.xinteg.xmpp.nsg13_lv_pmos[ids])
-echo "preset on: tap $vtap V, preset $&v(preset) V, vth $&v(vth) V, preset switch current $&preset_na nA"
+let preset_n = 1e9*@n.xinteg.xmpn.nsg13_lv_nmos[ids]
+let preset_p = 1e9*@n.xinteg.xmpp.nsg13_lv_pmos[ids]
+let tail_on = 1e6*@n.xiref.xmit1.nsg13_lv_pmos[ids]
+echo "preset on: tap $vtap V, preset $&v(preset) V, vth $&v(vth) V, tail $&tail_on uA"
+echo "preset on: switch currents $&preset_n nA (nmos) and $&preset_p nA (pmos)"
 
 * linearity: one transconductor swept slowly while the other nulls the summed current
 set side = 0
@@ -152,35 +155,44 @@ while $side < 2
   let vtap_released = tap[length(tap)-1]
   let vpk = 4*vtap_released
 
-  * straight line over the sense span, deviation in per cent of the line's swing
-  let window = live * ((x ge -0.1) and (x le 0.38))
-  let weight = integ(window)
-  let total = weight[length(weight)-1]
-  let sum = integ(window*x)
-  let xmean = sum[length(sum)-1]/total
-  let sum = integ(window*out)
-  let ymean = sum[length(sum)-1]/total
-  let sum = integ(window*(x-xmean)*(out-ymean))
-  let covariance = sum[length(sum)-1]
-  let sum = integ(window*(x-xmean)*(x-xmean))
-  let slope = covariance/sum[length(sum)-1]
-  let residual = window*abs(out - ymean - slope*(x - xmean))
-  let nonlin = 100*vecmax(residual)/(slope*0.48)
-
-  * the same from 0 V to a 0.5 V peak
+  * straight lines over the sense span, from 0 V to 4 V_TAP and from 0 V to 0.5 V,
+  * deviation in per cent of each line's swing
+  let fits = vector(3)
+  let slopes = vector(3)
+  let span_index = 0
+  while span_index < 3
+    if span_index = 0
+      let window = live * ((x ge -0.1) and (x le 0.38))
+      let swing = 0.48
+    end
+    if span_index = 1
+      let window = live * ((sense ge 0) and (sense le vpk))
+      let swing = vpk
+    end
+    if span_index = 2
+      let window = live * ((sense ge 0) and (sense le 0.5))
+      let swing = 0.5
+    end
+    let weight = integ(window)
+    let total = weight[length(weight)-1]
+    let sum = integ(window*x)
+    let xmean = sum[length(sum)-1]/total
+    let sum = integ(window*out)
+    let ymean = sum[length(sum)-1]/total
+    let sum = integ(window*(x-xmean)*(out-ymean))
+    let covariance = sum[length(sum)-1]
+    let sum = integ(window*(x-xmean)*(x-xmean))
+    let line = covariance/sum[length(sum)-1]
+    let residual = window*abs(out - ymean - line*(x - xmean))
+    let fits[span_index] = 100*vecmax(residual)/(line*swing)
+    let slopes[span_index] = line
+    let span_index = span_index + 1
+  end
+  let slope = slopes[0]
+  let nonlin = fits[0]
+  let nonlin_code = fits[1]
+  let nonlin_wide = fits[2]
   let window = live * ((sense ge 0) and (sense le 0.5))
-  let weight = integ(window)
-  let total = weight[length(weight)-1]
-  let sum = integ(window*x)
-  let xmean = sum[length(sum)-1]/total
-  let sum = integ(window*out)
-  let ymean = sum[length(sum)-1]/total
-  let sum = integ(window*(x-xmean)*(out-ymean))
-  let covariance = sum[length(sum)-1]
-  let sum = integ(window*(x-xmean)*(x-xmean))
-  let slope_wide = covariance/sum[length(sum)-1]
-  let residual = window*abs(out - ymean - slope_wide*(x - xmean))
-  let nonlin_wide = 100*vecmax(residual)/(slope_wide*0.5)
   let low = vecmin(input_margin + 10*(1 - window))
   let low_tail = vecmin(tail_margin + 10*(1 - window))
   echo "sweep $side: least vds - vdsat up to 0.5 V, input $&low V, tail $&low_tail V"
@@ -219,11 +231,13 @@ while $side < 2
     set vpk = "$&vpk"
     set vtap_released = "$&vtap_released"
     set nonlin_a = "$&nonlin"
+    set code_a = "$&nonlin_code"
     set wide_a = "$&nonlin_wide"
     set gm_a = "$&gm"
     set balance_a = "$&balance"
   else
     set nonlin_b = "$&nonlin"
+    set code_b = "$&nonlin_code"
     set wide_b = "$&nonlin_wide"
     set gm_b = "$&gm"
     set balance_b = "$&balance"
@@ -236,6 +250,8 @@ end
 let period_nonlin_pct = -2e8*($balance_a + $balance_b)/(($gm_a + $gm_b)*$vpk)
 echo "nonlin_a_pct = $nonlin_a"
 echo "nonlin_b_pct = $nonlin_b"
+echo "nonlin_a_vpk4tap_pct = $code_a"
+echo "nonlin_b_vpk4tap_pct = $code_b"
 echo "nonlin_a_vpk500_pct = $wide_a"
 echo "nonlin_b_vpk500_pct = $wide_b"
 echo "gm_a_us = $gm_a"
@@ -264,16 +280,18 @@ save @n.xiref.xmit1.nsg13_lv_pmos[vds] @n.xiref.xmit1.nsg13_lv_pmos[vdss]
 save @n.xiref.xmit3.nsg13_lv_pmos[vds] @n.xiref.xmit3.nsg13_lv_pmos[vdss]
 save @n.xinteg.xma1.nsg13_lv_pmos[vds] @n.xinteg.xma1.nsg13_lv_pmos[vdss]
 save @n.xinteg.xma2.nsg13_lv_pmos[vds] @n.xinteg.xma2.nsg13_lv_pmos[vdss]
-tran 0.25n 10.94u
+save @n.xinteg.xmn1.nsg13_lv_nmos[vds] @n.xinteg.xmn1.nsg13_lv_nmos[vdss]
+tran 0.25n 9.45u
 let started = v(xinteg.started)
 if started[length(started)-1] < 0.5*$supply
   echo "integ: preset still on after the fourth SENSEB edge"
   quit 1
 end
 
-* from the fourth SENSEB edge, 36 whole periods
+* from the fourth SENSEB edge, 24 whole periods
+* the loop is open here, so a run much longer than this can let VTH reach a rail
 let first = 6u + 62.5n + 3*125n
-let last = first + 36*125n
+let last = first + 24*125n
 let window = (time ge first) and (time le last)
 let phase = time - 6u - 125n*floor((time - 6u)/125n)
 let ramp_a = window * (phase le 62.5n)
@@ -354,31 +372,54 @@ let margin = window*(@n.xiref.xmit3.nsg13_lv_pmos[vds] - @n.xiref.xmit3.nsg13_lv
 let low_tail_b = vecmin(margin)
 echo "least vds - vdsat: xma1 $&low V, xma2 $&low_partner V, xmit1 $&low_tail V, xmit3 $&low_tail_b V"
 
-* threshold over the window, open loop: its slope is the net summing-node current
+let margin = window*(@n.xinteg.xmn1.nsg13_lv_nmos[vds] - @n.xinteg.xmn1.nsg13_lv_nmos[vdss]) + 10*(1 - window)
+let low = vecmin(margin)
+echo "summing-mirror diode xmn1: least vds - vdsat $&low V"
+
+* threshold over the window
 let low = vecmin(v(vth) + 10*(1 - window))
 let high = vecmax(v(vth)*window)
-let early = window*(time le first + 4*125n)
-let late = window*(time ge last - 4*125n)
+echo "vth $&low to $&high V in the window"
+if (low lt 0.15) or (high gt $supply - 0.15)
+  echo "integ: vth reached a rail in the open-loop window"
+  quit 1
+end
+
+* summing-node offset: the mirror output's excess over the sense-side currents, input-referred to
+* both transconductors. VTH drifts in this open-loop run, so the offset is read in an early and a
+* late group of 8 periods and interpolated to VTH = 4 V_TAP, which also gives the dc gain.
+let excess = (@n.xinteg.xmn2.nsg13_lv_nmos[ids] - @n.xinteg.xma1.nsg13_lv_pmos[ids] - @n.xinteg.xmb1.nsg13_lv_pmos[ids])/(1e-6*($gm_a + $gm_b))
+let early = (time ge first + 4*125n) and (time le first + 12*125n)
+let late = (time ge last - 8*125n) and (time le last)
 let weight = integ(early)
+let sum = integ(early*excess)
+let offset_early = sum[length(sum)-1]/weight[length(weight)-1]
 let sum = integ(early*v(vth))
 let vth_early = sum[length(sum)-1]/weight[length(weight)-1]
 let weight = integ(late)
+let sum = integ(late*excess)
+let offset_late = sum[length(sum)-1]/weight[length(weight)-1]
 let sum = integ(late*v(vth))
 let vth_late = sum[length(sum)-1]/weight[length(weight)-1]
-let drift = 1e-3*(vth_late - vth_early)/(last - first - 4*125n)
-echo "vth $&low to $&high V in the window, drifting $&drift mV/us with VPK held at 4 V_TAP"
-
-* summing-node offset: what the mirror output takes beyond the sense-side currents, input-referred
-* to both transconductors, and the period shift it asks of the loop
-let excess = @n.xinteg.xmn2.nsg13_lv_nmos[ids] - @n.xinteg.xma1.nsg13_lv_pmos[ids] - @n.xinteg.xmb1.nsg13_lv_pmos[ids]
-let sum = integ(window*excess)
-let offset_mv = 1e9*sum[length(sum)-1]/(span*($gm_a + $gm_b))
-let period_offset_pct = 100*offset_mv/(1e3*$vtap_released)
+let drift = 1e-3*(vth_late - vth_early)/(last - first - 12*125n)
+echo "vth drift $&drift mV/us with VPK held at 4 V_TAP"
+if abs(vth_late - vth_early) gt 0.01
+  let slope = (offset_late - offset_early)/(vth_late - vth_early)
+  let offset = offset_early + slope*($vpk - vth_early)
+  let gain = -1/slope
+  echo "dc gain $&gain from the offset's change with vth"
+else
+  let offset = 0.5*(offset_early + offset_late)
+  echo "dc gain not measured, vth moved less than 10 mV"
+end
+let offset_mv = 1e3*offset
+let period_offset_pct = 100*offset/$vtap_released
 let sumy = v(xinteg.sumy)
 let sumx = v(xinteg.sumx)
 let sum = integ(window*(sumy - sumx))
 let step = 1e3*sum[length(sum)-1]/span
-echo "sumy sits $&step mV above sumx"
+let sumx_end = sumx[length(sumx)-1]
+echo "sumy sits $&step mV above sumx, sumx at $&sumx_end V"
 echo "offset_mv = $&offset_mv"
 echo "period_offset_pct = $&period_offset_pct"
 
