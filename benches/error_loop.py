@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, retrying
+from dilrelax.oscillator import Conditions, SimulationError, retrying, run
 from dilrelax.stepfit import fit_second_order
 from dilrelax.waveform import crossings, read_table
 
@@ -91,4 +91,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(main))

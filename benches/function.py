@@ -1,7 +1,7 @@
 import sys
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, settled_run
+from dilrelax.oscillator import Conditions, SimulationError, run, settled_run
 from dilrelax.waveform import crossings, high_fraction, period_duty, read_table
 
 # 10 us of settling, then a fixed window of at least 5 periods (low) or 20 (high)
@@ -46,4 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(main))

@@ -1,7 +1,7 @@
 import sys
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, frequency, settled_run
+from dilrelax.oscillator import Conditions, SimulationError, frequency, run, settled_run
 
 SUPPLIES = (1.08, 1.32)
 SETTLED = 16e-6
@@ -24,4 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(main))

@@ -1,7 +1,7 @@
 import sys
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import TARGET_HZ, Conditions, SimulationError, frequency, settled_run
+from dilrelax.oscillator import Conditions, SimulationError, TARGET_HZ, frequency, run, settled_run
 
 # record length and final window: at least 10 us of settling, 5 periods (low) or 20 (high)
 RUNS = {"low": (0, 18e-6, 7.5e-6), "high": (1, 14e-6, 4e-6)}
@@ -33,4 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(main))

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, settled_run
+from dilrelax.oscillator import Conditions, SimulationError, run, settled_run
 from dilrelax.waveform import crossings, read_table, settle_time
 
 # 10 us supply ramp, EN raised at its end; each record ends with two windows
@@ -46,4 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(main))

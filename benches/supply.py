@@ -1,7 +1,7 @@
 import sys
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, settled_run
+from dilrelax.oscillator import Conditions, SimulationError, run, settled_run
 from dilrelax.waveform import mean_over_periods, read_table
 
 WINDOWS = {"low": (0, 10.2e-6, 16.2e-6), "high": (1, 10.2e-6, 13.2e-6)}
@@ -24,4 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(main))

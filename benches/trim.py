@@ -3,7 +3,7 @@ import subprocess
 import sys
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Bench, Conditions, SimulationError, error_pct, frequency, retrying, settled_run
+from dilrelax.oscillator import Bench, Conditions, SimulationError, error_pct, frequency, retrying, run, settled_run
 from dilrelax.trimlaw import TrimLaw
 
 TRIM_TEMP = 27.0
@@ -130,4 +130,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run(main))

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -235,3 +236,11 @@ def settled_run(name, conditions, length, saves=("v(clk_out)",), folder=None, ov
         finally:
             session.close()
     return retrying(work, folder, overrides)
+
+
+def run(main):
+    """Runs a bench's main() and reports on standard error the CPU time its ngspice runs took."""
+    status = main()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu time of the simulations: {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
+    return status

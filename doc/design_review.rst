@@ -152,9 +152,10 @@ kept here with what the project did about it.
        on the span at typical, where the margin hides it.
      - high
      - The tails of each transconductor are identical mirrors of the same drive, and the load is a
-       replica-biased mirror, so the systematic part is small (a static offset of -0.6 mV at tt
-       with a common input). Mismatch on the trimmed drift and on the span at the bcs and wcs
-       corners is not run yet; chopping the two branches is not built.
+       replica-biased mirror with long channels. The systematic offset left is 3.4 mV (tt), 2.6 mV
+       (ss_cold) and 6.2 mV (ff_hot) at the input, from the integrator bench, which is itself a
+       drift larger than the budget. Mismatch on the trimmed drift and on the span at the bcs and
+       wcs corners is not run yet, and chopping the two branches is not built.
      - trim_span_mismatch (runs now); mismatch on drift (later, listed as pending).
    * - 2
      - The multi-bit count crosses from the oscillator clock into the reference clock bit by bit,

@@ -29,5 +29,149 @@ the standard cells. The reasons and the runs that chose these values are in the 
      - stopped at 3.35 us on 'timestep too small'
      -
 
-These three runs used the circuit before C_INT was halved, with the new high-range unit, and ran
-as scratch decks outside the project tree.
+These three runs are whole-oscillator decks with the function bench's stimulus, on the circuit
+as it stood before the integrator was reworked (see the design notes). A run that still stops
+on 'timestep too small' is run once more from the start with ``chgtol=1e-16``, and the bench
+prints that it did so on its standard error.
+
+Block benches
+-------------
+
+Each leaf cell has a deck in benches/blocks/, run with ``make block BENCH=NAME CORNER=CORNER``
+into build/blocks/NAME/CORNER. The figures below come from one run of each deck at each corner on
+the netlists of the commit that adds this table. They are not rows of the specification, and
+none of them gates CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bias
+     - supply current, enabled (uA)
+     - 0.98
+     - 0.85
+     - 1.29
+   * - iref
+     - I_R (uA), I_C/I_R at 0.25 V
+     - 3.203, 1.0001
+     - 2.942
+     - 3.489
+   * - iref
+     - tail currents IT1 to IT4 (uA)
+     - 1.636 to 1.573
+     - 1.518 to 1.452
+     - 1.764 to 1.705
+   * - rtrim
+     - worst DNL (LSB)
+     - 0.25
+     - 0.07
+     - 2.64
+   * - rtrim
+     - on-resistance of the switches, summed (% of R_T)
+     - 0.30
+     - 0.31
+     - 0.37
+   * - rtrim
+     - temperature residual at -40 C and 125 C (%)
+     - 0.13, 0.10
+     - 0, 0.37
+     - 0.34, 0
+   * - capbank
+     - C_high, C_low (fF), their ratio
+     - 460, 3951, 8.59
+     - 503, 4342, 8.62
+     - 420, 3566, 8.50
+   * - capbank
+     - charge injected per change-over, high and low range (fC)
+     - 0.058, 0.66
+     - -0.028, 0.76
+     - 0.63, 0.85
+   * - comp
+     - delay, low and high range (ns)
+     - 22.2, 6.7
+     - 20.8, 6.2
+     - 23.8, 7.3
+   * - comp
+     - supply current per instance, low and high range (uA)
+     - 1.03, 4.13
+     - 0.96, 2.99
+     - 1.11, 4.34
+   * - latch
+     - dead time (ns), steer-to-sense skew (ps)
+     - 2.16, 12.3
+     - 3.09, 18.7
+     - 1.73, 8.3
+   * - latch
+     - plate reset after the steering edge (ns)
+     - 1.03
+     - 1.50
+     - 0.81
+
+The rtrim DNL of 2.64 LSB at ff_hot, the injected charge above the 0.3 fC budget at ff_hot and on
+the low range, and the dead time of 3.09 ns at ss_cold against the plan's 3 ns are open findings
+of the first cut. The ff_hot rtrim run also prints r3_cmc warnings that a resistor's voltage is
+above its vmax.
+
+The integrator bench (benches/blocks/integ.sp) was run on the reworked integrator at the three
+corners. Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - deviation from a straight line, -0.1 V to +0.38 V against TAP (%)
+     - 0.43
+     - 2.05
+     - 0.53
+   * - G_M of one transconductor (uS)
+     - 2.06
+     - 2.00
+     - 2.16
+   * - input device current below its tail share during its own ramp, 8 MHz (%)
+     - 49.3
+     - 53.7
+     - 45.4
+   * - offset referred to the input, at VTH = 4 V_TAP (mV)
+     - 3.37
+     - 2.58
+     - 6.18
+   * - integrator supply including its four tails (uA)
+     - 8.7
+     - 7.9
+     - 10.1
+
+The input device falls 53.7 % below its tail share at ss_cold, beyond the +-50 % that the plan
+asks for, because the longer degeneration carries more capacitance that the tail must charge
+along the ramp. At ss_cold with the sense node at 0.5 V the tail source is 5 mV inside triode,
+and at ff_hot the sense-side input device is 18 mV inside triode with the sense node at 0 V.
+These are open findings and stand on the pending list.
+
+Sensitivity runs
+----------------
+
+``make deadtime CORNER=tt`` scales the dead-time resistor RDEAD by 0.5 and 2. The frequencies
+at code 64, from build/variants/deadtime-tt.txt of a run on the reworked integrator (before the
+last resize of the high-range unit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Low range (Hz)
+     - High range (Hz)
+   * - nominal
+     - 984309
+     - 7680655
+   * - dead time halved
+     - 984468 (+0.016 %)
+     - 7690700 (+0.13 %)
+   * - dead time doubled
+     - 983993 (-0.032 %)
+     - 7653882 (-0.35 %)
