@@ -73,3 +73,28 @@ Loop time constant
    With the degeneration of the first circuit, G_M was 3.7 uS rather than the planned 2 uS, so
    C_INT of 2 pF gave tau of 1.1 us. After the degeneration was doubled, tau is 2 C_INT/G_M = 2 us
    with the same C_INT, as planned.
+
+High-range unit for a ratio of 8
+   The capbank bench puts C_low/C_high near 8.4 because it leaves out the loads that the whole
+   oscillator adds and the high range's own timing terms, so the unit was sized on the whole
+   oscillator at tt instead.
+
+Attempts at missed limits
+-------------------------
+
+freq_high_trimmed (+-1.5 % at the low-range code, met after the second attempt)
+   1. CA0 and CB0 from 17.77 um to 17.24 um: the tt ratio of f_high to f_low went from 7.57 to
+      7.95 (function-stimulus runs at code 64 before the integrator was reworked).
+   2. After the integrator rework the tt ratio was 7.81 (7.6926 MHz over 0.98461 MHz, startup
+      bench at tt), so the unit went to 17.03 um. The trim bench at tt then gave error_low +0.16 %
+      and error_high -0.43 % at code 61. The row is met at the three corners, where it is taken at
+      27 C and 1.2 V. At code 64 and the corners' own temperatures the function bench gives
+      ratios of 8.20 at ss_cold (6.931 MHz over 0.8452 MHz) and 7.69 at ff_hot (8.901 MHz over
+      1.1570 MHz), which lands in drift_high. Part of that spread is second order in the
+      change-over delay: with a flat top of t_d per half period the half period is
+      T0 + t_d^2/T0, which is 2 % on the high range with about 9 ns of comparator delay and dead
+      time, and the delay moves with temperature.
+
+drift_low and drift_high
+   1. The integrator rework above, which took the systematic offset from 24 mV to a few mV at tt.
+      The figures of the CI run are in the verification notes.

@@ -42,9 +42,11 @@ Findings of the plan review
      - A 1.9 Mohm degeneration resistor carries about 350 fF. At the 8 MHz slope its current
        exceeds the tail, so the input device cuts off and the half period stretches toward 84 ns.
      - high
-     - Degeneration of 470 kohm in two long rppd halves with tails of I_R/2, so the resistor's
+     - Degeneration of 940 kohm in two long rppd halves with tails of I_R/2, so the resistor's
        own current stays a small part of each tail.
-     - integ bench, 8 MHz transient at ss_cold with each input device's current (runs now).
+     - integ bench, 8 MHz transient with each input device's current (runs now, outside CI). At
+       ss_cold the input device falls 53.7 % below its share, beyond the 50 % asked, and stands on
+       the pending list.
    * - 4
      - A second stable state: VTH at its floor, a comparator output stuck high and its bank at the
        source's compliance. Nothing leaves that state.
@@ -117,7 +119,9 @@ Findings of the plan review
      - high
      - Tails mirrored from I_R, so I_T R_DEG tracks V_TAP, and I_T R_DEG of 1.5 V against a
        0.38 V span.
-     - integ bench over the sense span at ss_cold and ff_hot (runs now).
+     - integ bench over the sense span at ss_cold and ff_hot (runs now, outside CI). The
+       degeneration is now 940 kohm for a G_M of 2 uS, and the tail sits inside triode by 5 mV at
+       ss_cold with the sense node at 0.5 V, which is listed.
    * - 15
      - An AC bench cannot see the error loop, which has no DC operating point, and an ideal
        stand-in is not allowed.
@@ -188,6 +192,6 @@ kept here with what the project did about it.
      - Degeneration resistors built from 648 ohm segments would add about 1,500 resistor
        instances to every transient.
      - medium
-     - Each 470 kohm degeneration is two long rppd segments, so the whole netlist holds 69
+     - Each 940 kohm degeneration is two long rppd segments, so the whole netlist holds 69
        resistor instances. The CPU time of each bench is recorded from the CI log.
      - verification notes (runs now).

@@ -175,3 +175,48 @@ last resize of the high-range unit):
    * - dead time doubled
      - 983993 (-0.032 %)
      - 7653882 (-0.35 %)
+
+``make reset-delay CORNER=tt`` scales the late-reset resistors RLATEA and RLATEB by 2.7 (about
+1 ns later) and by 0.05 (about 0.55 ns earlier, the most that this latch allows without a new
+gate). From build/variants/reset-delay-tt.txt, on the netlists of the commit that adds this
+section:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Low range (Hz)
+     - High range (Hz)
+   * - nominal
+     - 986979
+     - 7845697
+   * - reset about 1 ns later
+     - 986966 (-0.001 %)
+     - 7845464 (-0.003 %)
+   * - reset about 0.55 ns earlier
+     - 986944 (-0.004 %)
+     - 7844558 (-0.015 %)
+
+``make startup-extra CORNER=tt`` ramps VDD over 10 us with EN tied to VDD through 1 kohm, so that
+neither the reset nor the preset acts, once from the circuit's own state and once each with VTH
+forced by ``.ic`` to 0 V and to VDD. Time counts from the start of the ramp. From
+build/variants/startup-extra-tt.txt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Low range, within 1 % (us)
+     - High range, within 1 % (us)
+   * - EN tied to VDD
+     - 16.19
+     - 13.37
+   * - EN tied to VDD, VTH at 0 V
+     - 16.19
+     - 13.37
+   * - EN tied to VDD, VTH at VDD
+     - 14.69
+     - see below
+
+These runs cover the typical corner only, with no comparator offset added. The other corners and
+offsets of either sign are not run yet and stand on the pending list.

@@ -17,7 +17,9 @@ def main():
     for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
         times, source = [], "command's own report"
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            log = run / "run.log"
+            log = run / "command.log"
+            if not log.exists():
+                log = run / "run.log"
             if not log.exists():
                 continue
             found = PATTERN.findall(log.read_text(errors="replace"))
