@@ -97,4 +97,6 @@ freq_high_trimmed (+-1.5 % at the low-range code, met after the second attempt)
 
 drift_low and drift_high
    1. The integrator rework above, which took the systematic offset from 24 mV to a few mV at tt.
-      The figures of the CI run are in the verification notes.
+      In the CI run of commit 778b890 drift_low is worst at -3.93 % and drift_high at -4.96 %,
+      both at ss_cold, 125 C and 1.32 V, against +-2.5 % and +-3.5 %. At -40 C the error moves by
+      about 1.8 % between 1.08 V and 1.32 V, so the supply dependence is the next term to take on.

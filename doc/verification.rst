@@ -220,3 +220,77 @@ build/variants/startup-extra-tt.txt:
 
 These runs cover the typical corner only, with no comparator offset added. The other corners and
 offsets of either sign are not run yet and stand on the pending list.
+
+Figures of the CI run
+---------------------
+
+The run is ``bash .ci/run`` on a fresh clone of commit 778b890 with an empty HOME, on 8 cores.
+signoff ran eight simulations at a time. The table lists the figures each command bench printed
+in its run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/command.log of that clone).
+
+.. list-table:: Trim bench, error from the target (%)
+   :header-rows: 1
+
+   * - Process corner, condition
+     - Code found at 27 C
+     - Low range
+     - High range
+   * - tt, 27 C, 1.2 V
+     - 61
+     - +0.16
+     - -0.43
+   * - tt, -40 C, 1.08 V / 1.32 V
+     - 61
+     - +1.52 / -0.31
+     - +1.40 / -0.16
+   * - tt, 125 C, 1.08 V / 1.32 V
+     - 61
+     - -0.30 / -2.10
+     - -2.31 / -3.78
+   * - ss_cold, 27 C, 1.2 V
+     - 26
+     - +0.02
+     - +0.18
+   * - ss_cold, -40 C, 1.08 V / 1.32 V
+     - 26
+     - +1.77 / -0.32
+     - +2.75 / +0.53
+   * - ss_cold, 125 C, 1.08 V / 1.32 V
+     - 26
+     - -2.06 / -3.93
+     - -3.24 / -4.96
+   * - ff_hot, 27 C, 1.2 V
+     - 107
+     - +0.20
+     - -1.32
+   * - ff_hot, -40 C, 1.08 V / 1.32 V
+     - 107
+     - +1.28 / -0.43
+     - +0.22 / -1.08
+   * - ff_hot, 125 C, 1.08 V / 1.32 V
+     - 107
+     - +1.37 / -1.04
+     - -3.02 / -4.87
+
+The supply terms dominate at -40 C (about 1.8 % from 1.08 V to 1.32 V) and the integrator's offset
+and the high range's delay terms at 125 C.
+
+.. list-table:: Other benches
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - function, duty (%)
+     - 49.99
+     - 49.96
+     - 50.01
+   * - span, cover (%)
+     - 22.6 (10 mismatch samples: see below)
+     - 15.2
+     - 6.6
+   * - supply, low and high range (uA)
+     - 18.70, 27.14
+     -
+     -

@@ -46,7 +46,8 @@ def table(limits, values, pending):
         found = [(item["where"], float(item["value"]), item["netlist"]) for item in values if item["row"] == name]
         open_row = f"dilrelaxclock:spec:{name}" in pending
         if not found:
-            lines.append(f"| {name} | {limit_text(row)} | not measured | {row.get('unit', '')} | | | not built |")
+            status = "no figure, pending" if open_row else "no figure"
+            lines.append(f"| {name} | {limit_text(row)} | none | {row.get('unit', '')} | | | {status} |")
             continue
         where, value, netlist = worst(row, found)
         source = SOURCES.get(netlist, netlist)
