@@ -287,9 +287,21 @@ and the high range's delay terms at 125 C.
      - 49.96
      - 50.01
    * - span, cover (%)
-     - 22.6 (10 mismatch samples: see below)
+     - 22.6; 15.6 to 25.8 over the 10 mismatch samples
      - 15.2
      - 6.6
+   * - startup, within 1 % of final, low and high range (us)
+     - 15.08, 17.74
+     - 16.24, see the CI log
+     - see the CI log
+   * - iref_loop, phase margin (deg)
+     - 57.9
+     - 57.5
+     - 61.0
+   * - jitter, estimate (% rms, stretch)
+     - 0.256
+     - 0.310
+     - 0.224
    * - supply, low and high range (uA)
      - 18.70, 27.14
      -
