@@ -100,3 +100,10 @@ drift_low and drift_high
       In the CI run of commit 778b890 drift_low is worst at -3.93 % and drift_high at -4.96 %,
       both at ss_cold, 125 C and 1.32 V, against +-2.5 % and +-3.5 %. At -40 C the error moves by
       about 1.8 % between 1.08 V and 1.32 V, so the supply dependence is the next term to take on.
+
+startup_high at ss_cold
+   In the CI run of commit 778b890 the high-range start-up record at ss_cold ended with two 3 us
+   windows 0.42 % apart (6.840 MHz in the last one), so the startup bench declared it unsettled
+   and printed no figure. The low range at ss_cold settled within 1 % at 16.2 us, and both ranges
+   at tt at 15.1 us and 17.7 us. The cause at -40 C is not found yet, and the row stands on the
+   pending list.
