@@ -47,7 +47,9 @@ netlists into build/netlist/ and spice/core.spice.
 ## Results
 
 <!-- results table: written by scripts/results_table.py -->
-No results yet.
+The table is written by scripts/results_table.py from the values of a signoff run. It has not
+been written from a complete CI run yet; the figures of the CI run of commit 778b890, all from
+the schematic netlists, are in doc/verification.rst.
 <!-- end of results table -->
 
 ## Use
