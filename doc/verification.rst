@@ -292,8 +292,12 @@ and the high range's delay terms at 125 C.
      - 6.6
    * - startup, within 1 % of final, low and high range (us)
      - 15.08, 17.74
-     - 16.24, see the CI log
-     - see the CI log
+     - 16.24, unsettled (last two windows 0.42 % apart)
+     - 14.41, 15.41
+   * - pushing, low range (%/V, stretch)
+     - 7.05
+     - 7.10
+     - 8.06
    * - iref_loop, phase margin (deg)
      - 57.9
      - 57.5
@@ -306,3 +310,8 @@ and the high range's delay terms at 125 C.
      - 18.70, 27.14
      -
      -
+
+CPU time per run, from each command's own report in that run: function about 710 s, trim 1,240
+to 1,330 s (18,862 s over its 15 runs), span 1,590 to 2,000 s, supply 854 s. The run took far
+longer than its 30-minute plan, because a high-range transient costs about 35 s of CPU per
+simulated microsecond.
