@@ -298,6 +298,10 @@ and the high range's delay terms at 125 C.
      - 7.05
      - 7.10
      - 8.06
+   * - error_loop, phase margin, worst of both ranges (deg)
+     - 72.3
+     - 71.3
+     - still running when these notes were written
    * - iref_loop, phase margin (deg)
      - 57.9
      - 57.5
