@@ -107,3 +107,8 @@ startup_high at ss_cold
    and printed no figure. The low range at ss_cold settled within 1 % at 16.2 us, and both ranges
    at tt at 15.1 us and 17.7 us. The cause at -40 C is not found yet, and the row stands on the
    pending list.
+
+Stalls that the benches rerun still void the run
+   In the CI run of commit 778b890 the trim bench at tt, -40 C, 1.08 V stalled on 'timestep too
+   small' at the EN edge (0.2 us), reran with chgtol 1e-16 and finished, but signoff counted the
+   run as failed from the stall note it printed. The stall itself has to go, not only be rerun.
