@@ -4,10 +4,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import ROOT, Bench, Conditions, SimulationError, frequency
+from benches.startup import SETTLED as SETTLED_CHANGE
+from benches.startup import TOLERANCE, window_period
+from dilrelax.oscillator import ROOT, Conditions, SimulationError, corner_value, frequency, settled_run
 from dilrelax.waveform import crossings, read_table, settle_time
 
 CORNER = os.environ.get("DILRELAX_CORNER", "tt")
@@ -34,35 +34,29 @@ def latch_variant(changes):
     return {"latch": text}
 
 
-def settled_run(folder, overrides, range_high):
+def settled_frequency(folder, overrides, range_high):
     length, window = SETTLED[range_high]
-    bench = Bench(folder, overrides)
-    session = bench.session(f"run_{range_high}", Conditions(code=64, range_high=range_high), ["v(clk_out)"])
-    try:
-        table = session.run_until(length, 10e-9)
-    finally:
-        session.close()
+    conditions = Conditions(code=64, range_high=range_high)
+    table, bench = settled_run(f"run_{range_high}", conditions, length, folder=folder, overrides=overrides)
     return frequency(table, length - window, length, bench.vdd_nominal / 2).frequency
 
 
-def startup_run(folder, extra, range_high):
+def startup_settle(folder, extra, range_high):
     length, window = STARTUP[range_high]
-    bench = Bench(folder)
-    extra = [line.replace("{vdd}", f"{bench.vdd_nominal:g}") for line in extra]
+    vdd = corner_value("vdd", 1.2)
+    extra = [line.replace("{vdd}", f"{vdd:g}") for line in extra]
     conditions = Conditions(code=64, range_high=range_high, enable_at=10e-6, ramp=10e-6, extra=extra,
                             replace={"venable ": "venable enable vdd 0"})
-    session = bench.session(f"start_{range_high}", conditions, ["v(clk_out)"])
-    try:
-        table = session.run_until(length, 10e-9)
-    finally:
-        session.close()
+    table, _ = settled_run(f"start_{range_high}", conditions, length, folder=folder)
     data = read_table(table, ["v(clk_out)"])
-    rising, _ = crossings(data["time"], data["v(clk_out)"], bench.vdd_nominal / 2)
-    final = rising[rising >= length - window]
-    if final.size < 3:
-        raise MeasurementError(f"{final.size} clock edges in the last {window:g} s, the clock has not started")
-    period = float(np.mean(np.diff(final)))
-    return settle_time(rising, period, 0.01), 1.0 / period
+    rising, _ = crossings(data["time"], data["v(clk_out)"], vdd / 2)
+
+    # the same settled-record rule as the startup bench
+    period = window_period(rising, length - window, length, "record")
+    before = window_period(rising, length - 2 * window, length - window, "record")
+    if abs(before / period - 1.0) > SETTLED_CHANGE:
+        raise MeasurementError(f"the last two windows differ by {100.0 * (before / period - 1.0):.3f} %")
+    return settle_time(rising, period, TOLERANCE), 1.0 / period
 
 
 def run(job):
@@ -70,8 +64,8 @@ def run(job):
     folder = ROOT / "build/variants" / CORNER / f"{name}_{'high' if range_high else 'low'}"
     try:
         if kind == "settled":
-            return job, f"f = {settled_run(folder, argument, range_high):.7g} Hz"
-        settle, final = startup_run(folder, argument, range_high)
+            return job, f"f = {settled_frequency(folder, argument, range_high):.7g} Hz"
+        settle, final = startup_settle(folder, argument, range_high)
         return job, f"settled within 1 % at {settle * 1e6:.2f} us, final {final:.7g} Hz"
     except (MeasurementError, SimulationError) as error:
         return job, f"failed: {error}"

@@ -15,9 +15,7 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TARGET_HZ = {0: 1.0e6, 1: 8.0e6}
 ROBUST_CHGTOL = "1e-16"
-SETTLE_S = 10e-6
 STEP = 10e-9
-WINDOW_PERIODS = {0: 5, 1: 20}
 
 class SimulationError(RuntimeError):
     def __init__(self, message, stalled=False):
