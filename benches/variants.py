@@ -2,7 +2,6 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from dilrelax.errors import MeasurementError
 from benches.startup import SETTLED as SETTLED_CHANGE
