@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, retrying, run
+from dilrelax.oscillator import Bench, Conditions, SimulationError, run
 from dilrelax.stepfit import fit_second_order
 from dilrelax.waveform import crossings, read_table
 
@@ -72,13 +72,14 @@ def main():
     try:
         for name, (range_high, step_at, record) in RUNS.items():
             try:
-                fit = retrying(lambda fresh: step_response(fresh, name, range_high, step_at, record))
+                fit = step_response(Bench(), name, range_high, step_at, record)
             except LoopRanAway as error:
                 # a loop that runs to a rail has no phase margin left
                 print(f"error_loop: {name} range: {error}", file=sys.stderr)
                 print(f"phase_margin_{name}_deg = 0")
                 margins.append(0.0)
-                continue
+                # the worst of both ranges is already 0, so the other range is not run
+                break
             print(f"phase_margin_{name}_deg = {fit.phase_margin_deg:.2f}")
             print(f"zeta_{name} = {fit.zeta:.4f}")
             print(f"vth_step_{name}_mv = {1e3 * (fit.y_final - fit.y0):.3f}")

@@ -1,11 +1,12 @@
 import sys
+from functools import partial
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, run, settled_run
+from dilrelax.oscillator import Conditions, SimulationError, in_parallel, run, settled_run
 from dilrelax.waveform import crossings, high_fraction, period_duty, read_table
 
 # 10 us of settling, then a fixed window of at least 5 periods (low) or 20 (high)
-WINDOWS = {"low": (0, 10.2e-6, 16.2e-6), "high": (1, 10.2e-6, 13.2e-6)}
+WINDOWS = {"high": (1, 10.2e-6, 13.2e-6), "low": (0, 10.2e-6, 16.2e-6)}
 
 
 def duty(time, clock, level, start, stop):
@@ -20,9 +21,15 @@ def duty(time, clock, level, start, stop):
 def main():
     duties = []
     status = 0
-    for name, (range_high, start, stop) in WINDOWS.items():
+    try:
+        # both ranges through in_parallel, side by side while cores are idle
+        runs = in_parallel(*(partial(settled_run, name, Conditions(code=64, range_high=range_high), stop)
+                             for name, (range_high, _, stop) in WINDOWS.items()))
+    except SimulationError as error:
+        print(f"function: {error}", file=sys.stderr)
+        return 1
+    for (name, (range_high, start, stop)), (table, bench) in zip(WINDOWS.items(), runs):
         try:
-            table, bench = settled_run(name, Conditions(code=64, range_high=range_high), stop)
             data = read_table(table, ["v(clk_out)"])
             level = bench.vdd_nominal / 2
             time, clock = data["time"], data["v(clk_out)"]

@@ -1,10 +1,11 @@
 import sys
+from functools import partial
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, TARGET_HZ, frequency, run, settled_run
+from dilrelax.oscillator import Conditions, SimulationError, TARGET_HZ, frequency, in_parallel, run, settled_run
 
-# record length and final window: at least 10 us of settling, 5 periods (low) or 20 (high)
-RUNS = {"low": (0, 18e-6, 7.5e-6), "high": (1, 14e-6, 4e-6)}
+# record length and final window: 10 us of settling after EN, then 4 periods (low) or 10 or more (high)
+RUNS = {"high": (1, 11.7e-6, 1.5e-6), "low": (0, 14.2e-6, 4e-6)}
 
 
 def measure(name, code, range_high, length, window):
@@ -15,10 +16,14 @@ def measure(name, code, range_high, length, window):
 def main():
     covers = []
     try:
+        # the four transients through in_parallel, side by side while cores are idle
+        jobs = [(name, code) for name in RUNS for code in (0, 127)]
+        found = in_parallel(*(partial(measure, name, code, *RUNS[name]) for name, code in jobs))
+        measured = dict(zip(jobs, found))
         for name, (range_high, length, window) in RUNS.items():
             target = TARGET_HZ[range_high]
-            fastest = measure(name, 0, range_high, length, window)
-            slowest = measure(name, 127, range_high, length, window)
+            fastest = measured[(name, 0)]
+            slowest = measured[(name, 127)]
             print(f"f_{name}_code0_hz = {fastest:.6g}")
             print(f"f_{name}_code127_hz = {slowest:.6g}")
             # distance of the target inside the span, negative when it lies outside

@@ -1,13 +1,16 @@
 import sys
+from functools import partial
 
 import numpy as np
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, run, settled_run
+from dilrelax.oscillator import Conditions, SimulationError, in_parallel, run, settled_run
 from dilrelax.waveform import crossings, read_table, settle_time
 
-# 10 us supply ramp, EN raised at its end; each record ends with two windows
-RUNS = {"low": (0, 32e-6, 6e-6), "high": (1, 28e-6, 3e-6)}
+# 10 us supply ramp, EN raised at its end; each record ends with two windows that must agree
+# within 0.1 %. The low range runs past the 50 us limit; the high range, at about 2.6 s of CPU
+# per clock edge, ends at 40 us, where a tail slower than about 40 us could still pass unseen.
+RUNS = {"high": (1, 40e-6, 4e-6), "low": (0, 52e-6, 6e-6)}
 TOLERANCE = 0.01
 SETTLED = 0.001
 
@@ -21,9 +24,11 @@ def window_period(rising, start, stop, name):
 
 def main():
     try:
-        for name, (range_high, length, window) in RUNS.items():
-            conditions = Conditions(code=64, range_high=range_high, enable_at=10e-6, ramp=10e-6)
-            table, bench = settled_run(name, conditions, length)
+        # both ranges through in_parallel, side by side while cores are idle
+        runs = in_parallel(*(partial(settled_run, name, Conditions(code=64, range_high=range_high,
+                                                                    enable_at=10e-6, ramp=10e-6), length)
+                             for name, (range_high, length, _) in RUNS.items()))
+        for (name, (range_high, length, window)), (table, bench) in zip(RUNS.items(), runs):
             data = read_table(table, ["v(clk_out)"])
             rising, _ = crossings(data["time"], data["v(clk_out)"], bench.vdd_nominal / 2)
 

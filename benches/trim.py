@@ -3,14 +3,14 @@ import subprocess
 import sys
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Bench, Conditions, SimulationError, error_pct, frequency, retrying, run, settled_run
+from dilrelax.oscillator import Bench, Conditions, SimulationError, error_pct, frequency, in_parallel, run, settled_run
 from dilrelax.trimlaw import TrimLaw
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 SETTLE = 10e-6
-LOW_WINDOW = 6e-6
-HIGH_WINDOW = 3e-6
+LOW_WINDOW = 5e-6
+HIGH_WINDOW = 1.5e-6
 LOW_SETTLED = SETTLE + 2 * LOW_WINDOW
 HIGH_SETTLED = SETTLE + 2 * HIGH_WINDOW
 STEP = 10e-9
@@ -109,16 +109,18 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", bench.vdd_nominal))
     try:
         law = resistor_table(bench)
-        code, measured, change = retrying(lambda fresh: low_range_trim(fresh, law, TRIM_VDD / 2))
+        code, measured, change = low_range_trim(bench, law, TRIM_VDD / 2)
         print(f"code = {code}")
         print(f"trim_window_change_pct = {change:.4f}")
 
         if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
             low = measured[code]
+            high, change = settled(code, 1, temp, vdd, vdd / 2)
         else:
-            low, change = settled(code, 0, temp, vdd, vdd / 2)
-            print(f"low_window_change_pct = {change:.4f}")
-        high, change = settled(code, 1, temp, vdd, vdd / 2)
+            # both ranges at the drift condition through in_parallel, side by side while cores are idle
+            (high, change), (low, low_change) = in_parallel(
+                lambda: settled(code, 1, temp, vdd, vdd / 2), lambda: settled(code, 0, temp, vdd, vdd / 2))
+            print(f"low_window_change_pct = {low_change:.4f}")
         print(f"high_window_change_pct = {change:.4f}")
     except (MeasurementError, SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)

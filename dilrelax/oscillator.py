@@ -3,6 +3,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,13 +15,10 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TARGET_HZ = {0: 1.0e6, 1: 8.0e6}
-ROBUST_CHGTOL = "1e-16"
 STEP = 10e-9
 
 class SimulationError(RuntimeError):
-    def __init__(self, message, stalled=False):
-        super().__init__(message)
-        self.stalled = stalled
+    pass
 
 
 @dataclass
@@ -57,23 +55,29 @@ def corner_value(name, default):
     return float(value)
 
 
+def replace_file(path, text):
+    """Writes a file whole, so that an ngspice run started beside it never reads it half written."""
+    partial = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
 class Bench:
     """Writes and runs ngspice decks around the top cell in one run folder."""
 
-    def __init__(self, folder=None, overrides=None, robust=False):
+    def __init__(self, folder=None, overrides=None):
         self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/oscillator").resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         # cell netlists changed for a sensitivity run, written beside the decks
         self.overrides = {}
         for cell, text in (overrides or {}).items():
             path = self.folder / f"{cell}.override.spice"
-            path.write_text(text)
+            replace_file(path, text)
             self.overrides[cell] = path
         init = (KIT / "libs.tech/ngspice/.spiceinit").read_text()
         init = init.replace("$PDK_ROOT/$PDK", str(KIT))
-        (self.folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        replace_file(self.folder / ".spiceinit", init + "\nset num_threads=1\n")
         self.header, self.netlist = corner_header()
-        self.robust = robust
         self.vdd_nominal = corner_value("vdd", 1.2)
         self.vref_nominal = corner_value("vref", 0.6)
 
@@ -113,10 +117,7 @@ class Bench:
 
     def deck(self, name, conditions, saves):
         deck = [f"dilrelaxclock {name}"] + self.includes() + self.stimulus(conditions)
-        options = (ROOT / "benches/options.spice").read_text()
-        if self.robust:
-            options = re.sub(r"chgtol=\S+", f"chgtol={ROBUST_CHGTOL}", options)
-        deck += options.splitlines()
+        deck += (ROOT / "benches/options.spice").read_text().splitlines()
         deck += [f".save {' '.join(saves)}", ".end"]
         path = self.folder / f"{name}.sp"
         path.write_text("\n".join(deck) + "\n")
@@ -168,7 +169,7 @@ class Session:
         if stalled or re.search(r"^error|fatal", output, re.I | re.M):
             self.close()
             reason = stalled.group(0) if stalled else "error"
-            raise SimulationError(f"{self.name}: ngspice failed during '{text}': {reason}", stalled=bool(stalled))
+            raise SimulationError(f"{self.name}: ngspice failed during '{text}': {reason}")
         return output
 
     def run_until(self, stop, step):
@@ -214,17 +215,6 @@ def error_pct(measured_hz, range_high):
     return 100.0 * (measured_hz / TARGET_HZ[range_high] - 1.0)
 
 
-def retrying(work, folder=None, overrides=None):
-    """Runs work(bench), and once more with the tighter charge tolerance if ngspice stalls."""
-    try:
-        return work(Bench(folder, overrides))
-    except SimulationError as error:
-        if not error.stalled:
-            raise
-        print(f"{error}; run again with chgtol={ROBUST_CHGTOL}", file=sys.stderr)
-    return work(Bench(folder, overrides, robust=True))
-
-
 def settled_run(name, conditions, length, saves=("v(clk_out)",), folder=None, overrides=None):
     """One transient from power-up to length; returns the table it wrote and the bench."""
     def work(bench):
@@ -233,7 +223,45 @@ def settled_run(name, conditions, length, saves=("v(clk_out)",), folder=None, ov
             return session.run_until(length, STEP), bench
         finally:
             session.close()
-    return retrying(work, folder, overrides)
+    return work(Bench(folder, overrides))
+
+
+POLL_S = 15
+
+
+def in_parallel(*calls):
+    """Runs independent transients, one ngspice process each, and returns their results in order.
+    The first starts at once; each next one starts when the one before has ended or when the
+    machine has an idle core, so that under signoff's eight benches at a time they run one after
+    the other, and at the end of a run, when cores fall idle, side by side. The results are the
+    same either way. Put the longest first. An error is raised after every started run has ended,
+    and stops the runs not started yet."""
+    results, errors, threads = [None] * len(calls), [], []
+
+    def start(index):
+        def work():
+            try:
+                results[index] = calls[index]()
+            except BaseException as error:
+                errors.append(error)
+        thread = threading.Thread(target=work)
+        thread.start()
+        threads.append(thread)
+
+    for index in range(len(calls)):
+        while index and not errors:
+            alive = [thread for thread in threads if thread.is_alive()]
+            if not alive or (os.cpu_count() or 1) - os.getloadavg()[0] >= 1.5:
+                break
+            alive[0].join(POLL_S)
+        if errors:
+            break
+        start(index)
+    for thread in threads:
+        thread.join()
+    if errors:
+        raise errors[0]
+    return results
 
 
 def run(main):

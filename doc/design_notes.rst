@@ -24,15 +24,34 @@ Delay cells stopped the transient
    replaced by buffers with an rppd and cap_cmim RC between them.
 
 Transients stopped on 'timestep too small'
-   Whole-oscillator runs still stopped at random times, always naming the top-level VREF node. The
-   time of the failure moved with every change of tolerance, step or circuit, and came sooner with
-   a longer maximum step. With the default charge tolerance the truncation-error control ignores
-   the femtofarad nodes of the standard cells, so the step grew across a gate's switching point and
-   the Newton iteration diverged there. Once it has diverged, the kit's PSP and r3_cmc devices
-   (OSDI) start the retried step from the diverged iterate, so no smaller step recovers. Every
-   oscillator deck now includes benches/options.spice (gear, reltol 1e-3, trtol 1, chgtol 1e-16).
-   On the low range this gives the same period as reltol 1e-4 within 5 ppm (890000.9 Hz against
-   889997 Hz at tt, code 64) at half the CPU time.
+   Whole-oscillator runs stopped at random times, always naming the top-level VREF node. The time
+   of the failure moved with every change of tolerance, step or circuit, and came sooner with a
+   longer maximum step. The first fix tightened the truncation-error control (gear, reltol 1e-3,
+   trtol 1, chgtol 1e-15, in benches/options.spice), and a bench that still stalled reran once
+   with chgtol 1e-16. That rerun did not help under signoff (see 'Stalls that the benches rerun
+   still void the run'), and runs at -40 C still stalled at the EN edge.
+
+   Cause, found on 2026-12-25: with ``set ngdebug`` ngspice reports VREF as NaN at every retry
+   from the failing step on. A NaN anywhere in the solution spreads through the matrix solve, and
+   VREF is only the first node in ngspice's order that no source holds. A Newton
+   iterate at a large step reaches a bias at which a transistor model returns NaN, and from then
+   on every smaller step starts from the NaN state, so the step shrinks to 1e-20 s. Nodes that
+   only off transistors hold (stacked standard-cell nodes, switch nodes) have almost no
+   conductance to anything, so one iterate can throw them far. The same stall came back, mostly at
+   the comparator trips, with trtol 2, 3 or 7 (gear, and trap with trtol 7), with KLU in place of
+   Sparse 1.3, with pivrel 1e-2, with gmin 1e-10, and with the rppd resistors and the cap_cmim
+   series resistors replaced by linear ones (a diagnostic copy of the kit's model files, not
+   kept). A 1 ns maximum step with the default trtol ran 13 us at tt and 3 us at ss_cold without
+   a stall, with gear and with trap (trap with a 2 ns step stalled), but it moved the high-range
+   frequency by +0.09 % (gear) and +0.14 % (trap) from the reference run and was only 1.4 and 2.2
+   times faster than trtol 1, so it was not taken further.
+
+   Fix: rshunt 1e10 in place of 1e11, that is 0.1 nA/V from every node to ground, 0.04 % of the
+   smallest bias unit (0.25 uA) at 1 V. Twelve low-range starts at tt, -40 C, 1.08 V and codes 50 to 70
+   stopped at the EN edge 8 times with rshunt 1e11 and never with 1e10. With trtol 1 kept, no
+   bench reruns anything any more: a stall fails its run. These runs are Bench transients of
+   commit 8782008 with the options replaced, made on 2026-12-25 and not kept; the table in the
+   verification notes has their figures.
 
 Window bias in the duty cycle
    A fixed 5 us window on a 0.89 MHz clock holds 4.45 periods, so its high-time fraction read
@@ -104,11 +123,29 @@ drift_low and drift_high
 startup_high at ss_cold
    In the CI run of commit 778b890 the high-range start-up record at ss_cold ended with two 3 us
    windows 0.42 % apart (6.840 MHz in the last one), so the startup bench declared it unsettled
-   and printed no figure. The low range at ss_cold settled within 1 % at 16.2 us, and both ranges
-   at tt at 15.1 us and 17.7 us. The cause at -40 C is not found yet, and the row stands on the
-   pending list.
+   and printed no figure, which also voided the low-range figure of that run. Its period record
+   shows a plain exponential tail: the clock starts near 10.6 MHz 4 us after EN and falls to the
+   final 6.84 MHz with a time constant of about 2.1 us, so it comes within 1 % near 22 us, 12 us
+   after EN, and the 28 us record ended about 3 time constants after that. Fix: the records now
+   run to 52 us (low) and 40 us (high) and end with two windows of 6 us and 4 us.
 
 Stalls that the benches rerun still void the run
    In the CI run of commit 778b890 the trim bench at tt, -40 C, 1.08 V stalled on 'timestep too
    small' at the EN edge (0.2 us), reran with chgtol 1e-16 and finished, but signoff counted the
-   run as failed from the stall note it printed. The stall itself has to go, not only be rerun.
+   run as failed from the stall note it printed. The stall itself is now removed (rshunt, above)
+   and the rerun is gone.
+
+CI far over its time
+   The CI run of commit 778b890 spent 7568 s on the specification alone, and the next submission
+   did not finish within 7200 s. Its own CPU reports add up to about 54,000 s, 43 % of it in the
+   span bench (13 runs) and 35 % in the trim bench (15 runs). Almost all of it is the high range:
+   with trtol 1 each clock edge costs about 2.6 s of CPU (some 400 time points, most of them
+   within 5 ns of the edge, spread over the capbank switches, the latch gates and the transistors'
+   internal gate nodes), and the high range has 16 edges a microsecond. A looser truncation
+   control was up to 2.2 times faster but stopped on NaN (above) and moved the high-range
+   frequency by 0.09 % to 0.17 %. Fix within the benches: high-range windows of 1.5 us (at least
+   10 periods) in trim and span, a 4 us low-range window in span and a 5 us one in trim. The
+   transients of one bench run one after the other while signoff keeps every core busy, and side
+   by side once cores fall idle near the end of the run (in_parallel in dilrelax/oscillator.py),
+   which shortens the last runs. A latch with fewer switching nodes per edge is the lever left
+   for the 30-minute plan, and it is not built.

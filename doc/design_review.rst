@@ -179,8 +179,10 @@ kept here with what the project did about it.
      - A start-up record of 35 us cannot show a miss of the 50 us limit, because its final value
        is taken from its own end.
      - medium
-     - The startup bench ends each record with two windows and fails when their frequencies
-       differ by more than 0.1 %, so a slow tail cannot pass as settled.
+     - The startup bench records 52 us (low) and 40 us (high) and ends each record with two
+       windows that must agree within 0.1 %, so a slow tail fails the run. A tail with a time
+       constant beyond about 40 us on the high range could still pass unseen; the high range is
+       not run past 50 us for its CPU time.
      - startup_low and startup_high (runs now).
    * - 5
      - Slow transistors with low R and C need a code near 113 and a VPK of 0.48 V, which leaves
@@ -193,5 +195,7 @@ kept here with what the project did about it.
        instances to every transient.
      - medium
      - Each 940 kohm degeneration is two long rppd segments, so the whole netlist holds 69
-       resistor instances. The CPU time of each bench is recorded from the CI log.
+       resistor instances. The CPU time of each bench is recorded from the CI log. The cost is
+       set by the clock edges instead (about 2.6 s of CPU each on the high range), so CI still
+       runs far over its 30-minute plan.
      - verification notes (runs now).

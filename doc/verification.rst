@@ -9,30 +9,59 @@ make targets, and their results are recorded below with the commit and command t
 Simulator settings
 ------------------
 
-Every whole-oscillator transient includes benches/options.spice. Gear integration with
-``trtol=1`` and ``chgtol=1e-15`` keeps the truncation-error control on the femtofarad nodes of
-the standard cells. The reasons and the runs that chose these values are in the design notes.
+Every whole-oscillator transient includes benches/options.spice: gear integration, reltol 1e-3,
+``trtol=1``, ``chgtol=1e-15`` and ``rshunt=1e10``. The design notes give the reasons (a NaN
+from a transistor model at a large Newton step stops the run on 'timestep too small'). A stall
+fails its run; nothing is rerun.
 
-.. list-table:: Accuracy of the transient settings, high range, code 64, tt
+.. list-table:: Transient settings on the high range, code 64, tt, 13 us from power-up
+   :header-rows: 1
+
+   * - Settings (besides gear or trap and reltol)
+     - f_high over 7.8 us to 13 us
+     - CPU time
+     - Time points
+   * - reltol 1e-4, trtol 1, chgtol 1e-16, maximum step 0.5 ns (reference)
+     - 7.82920 MHz
+     - 1671 s
+     - 285,122
+   * - reltol 1e-3, trtol 1, chgtol 1e-15, rshunt 1e11 (the settings until this run)
+     - 7.82839 MHz
+     - 566 s
+     - 87,073
+   * - gear, default trtol, maximum step 1 ns
+     - 7.83538 MHz
+     - 400 s
+     - 42,333
+   * - gear, default trtol, maximum step 2 ns
+     - 7.84195 MHz
+     - 315 s
+     - 33,664
+   * - trap, default trtol, maximum step 1 ns
+     - 7.83963 MHz
+     - 252 s
+     - 25,720
+   * - gear or trap, trtol 2, 3 or 7, no maximum step (several tolerances)
+     - stopped between 0.7 us and 6.3 us on 'timestep too small'
+     -
+     -
+
+.. list-table:: Starts at tt, -40 C, 1.08 V, low range, EN edge at 0.2 us, 0.5 us runs
    :header-rows: 1
 
    * - Settings
-     - f_high over 9.9 us to 12.6 us
-     - Time points in 12.7 us
-   * - reltol 1e-3, trtol 1, chgtol 1e-16
-     - 7.110786 MHz
-     - 83,881
-   * - reltol 1e-3, trtol 1, chgtol 1e-15
-     - 7.111224 MHz
-     - 49,924
-   * - reltol 1e-3, trtol 1, default chgtol
-     - stopped at 3.35 us on 'timestep too small'
-     -
+     - Codes 50, 52, ... 70 and 61 (12 starts)
+     - Stopped on 'timestep too small'
+   * - trtol 1, chgtol 1e-15, rshunt 1e11
+     - 12
+     - 8
+   * - trtol 1, chgtol 1e-15, rshunt 1e10
+     - 12
+     - 0
 
-These three runs are whole-oscillator decks with the function bench's stimulus, on the circuit
-as it stood before the integrator was reworked (see the design notes). A run that still stops
-on 'timestep too small' is run once more from the start with ``chgtol=1e-16``, and the bench
-prints that it did so on its standard error.
+These runs are transients of dilrelax.oscillator.Bench at commit 8782008 with the option line
+replaced, made on 2026-12-25 with scripts that are not kept. The rows of both tables were each
+run once. The frequencies are not settled values: they compare settings on one record.
 
 Block benches
 -------------
