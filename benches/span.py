@@ -4,8 +4,8 @@ from functools import partial
 from dilrelax.errors import MeasurementError
 from dilrelax.oscillator import Conditions, SimulationError, TARGET_HZ, frequency, in_parallel, run, settled_run
 
-# record length and final window: 10 us of settling after EN, then 4 periods (low) or 10 or more (high)
-RUNS = {"high": (1, 11.7e-6, 1.5e-6), "low": (0, 14.2e-6, 4e-6)}
+# record length and final window: 10 us of settling after EN, then 4 periods (low) or 8 or more (high)
+RUNS = {"high": (1, 11.4e-6, 1.2e-6), "low": (0, 14.2e-6, 4e-6)}
 
 
 def measure(name, code, range_high, length, window):

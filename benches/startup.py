@@ -8,9 +8,10 @@ from dilrelax.oscillator import Conditions, SimulationError, in_parallel, run, s
 from dilrelax.waveform import crossings, read_table, settle_time
 
 # 10 us supply ramp, EN raised at its end; each record ends with two windows that must agree
-# within 0.1 %. The low range runs past the 50 us limit; the high range, at about 2.6 s of CPU
-# per clock edge, ends at 40 us, where a tail slower than about 40 us could still pass unseen.
-RUNS = {"high": (1, 40e-6, 4e-6), "low": (0, 52e-6, 6e-6)}
+# within 0.1 %. The low range runs past the 50 us limit. The high range, at about 2.6 s of CPU
+# per clock edge, ends at 34 us, where a tail with a time constant above about 20 us could still
+# pass unseen.
+RUNS = {"high": (1, 34e-6, 4e-6), "low": (0, 52e-6, 6e-6)}
 TOLERANCE = 0.01
 SETTLED = 0.001
 

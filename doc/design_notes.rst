@@ -127,7 +127,7 @@ startup_high at ss_cold
    shows a plain exponential tail: the clock starts near 10.6 MHz 4 us after EN and falls to the
    final 6.84 MHz with a time constant of about 2.1 us, so it comes within 1 % near 22 us, 12 us
    after EN, and the 28 us record ended about 3 time constants after that. Fix: the records now
-   run to 52 us (low) and 40 us (high) and end with two windows of 6 us and 4 us.
+   run to 52 us (low) and 34 us (high) and end with two windows of 6 us and 4 us.
 
 Stalls that the benches rerun still void the run
    In the CI run of commit 778b890 the trim bench at tt, -40 C, 1.08 V stalled on 'timestep too
@@ -143,8 +143,8 @@ CI far over its time
    within 5 ns of the edge, spread over the capbank switches, the latch gates and the transistors'
    internal gate nodes), and the high range has 16 edges a microsecond. A looser truncation
    control was up to 2.2 times faster but stopped on NaN (above) and moved the high-range
-   frequency by 0.09 % to 0.17 %. Fix within the benches: high-range windows of 1.5 us (at least
-   10 periods) in trim and span, a 4 us low-range window in span and a 5 us one in trim. The
+   frequency by 0.09 % to 0.17 %. Fix within the benches: high-range windows of 1.2 us (at least
+   8 periods) in trim and span, and 4 us low-range windows in both. The
    transients of one bench run one after the other while signoff keeps every core busy, and side
    by side once cores fall idle near the end of the run (in_parallel in dilrelax/oscillator.py),
    which shortens the last runs. A latch with fewer switching nodes per edge is the lever left

@@ -179,9 +179,9 @@ kept here with what the project did about it.
      - A start-up record of 35 us cannot show a miss of the 50 us limit, because its final value
        is taken from its own end.
      - medium
-     - The startup bench records 52 us (low) and 40 us (high) and ends each record with two
+     - The startup bench records 52 us (low) and 34 us (high) and ends each record with two
        windows that must agree within 0.1 %, so a slow tail fails the run. A tail with a time
-       constant beyond about 40 us on the high range could still pass unseen; the high range is
+       constant above about 20 us on the high range could still pass unseen; the high range is
        not run past 50 us for its CPU time.
      - startup_low and startup_high (runs now).
    * - 5
