@@ -16,6 +16,9 @@ STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TARGET_HZ = {0: 1.0e6, 1: 8.0e6}
 STEP = 10e-9
+# a 10 ns step in the smooth part of a period now and then took a Newton iterate to a NaN
+# (see benches/options.spice)
+MAX_STEP = 5e-9
 
 class SimulationError(RuntimeError):
     pass
@@ -178,7 +181,7 @@ class Session:
         self.command(f"stop when time > {stop:.6g}")
         if self.parts == 0:
             # the stop breakpoints end each part, so the analysis itself runs long
-            output = self.command(f"tran {step:.4g} {self.LENGTH:.6g}")
+            output = self.command(f"tran {step:.4g} {self.LENGTH:.6g} 0 {MAX_STEP:.4g}")
             temp = self.conditions.temp
             if temp is not None and f"TEMP = {float(temp):.6f}" not in output:
                 raise SimulationError(f"{self.name}: the log does not show a run at {temp} C")

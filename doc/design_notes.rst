@@ -46,12 +46,19 @@ Transients stopped on 'timestep too small'
    frequency by +0.09 % (gear) and +0.14 % (trap) from the reference run and was only 1.4 and 2.2
    times faster than trtol 1, so it was not taken further.
 
-   Fix: rshunt 1e10 in place of 1e11, that is 0.1 nA/V from every node to ground, 0.04 % of the
-   smallest bias unit (0.25 uA) at 1 V. Twelve low-range starts at tt, -40 C, 1.08 V and codes 50 to 70
-   stopped at the EN edge 8 times with rshunt 1e11 and never with 1e10. With trtol 1 kept, no
-   bench reruns anything any more: a stall fails its run. These runs are Bench transients of
-   commit 8782008 with the options replaced, made on 2026-12-25 and not kept; the table in the
-   verification notes has their figures.
+   Fix, in two steps. First rshunt 1e10 in place of 1e11, that is 0.1 nA/V from every node to
+   ground, 0.04 % of the smallest bias unit (0.25 uA) at 1 V. Twelve low-range starts at tt,
+   -40 C, 1.08 V and codes 50 to 70 stopped at the EN edge 8 times with rshunt 1e11 and never
+   with 1e10. The first CI attempt with it then stopped in the function bench at ss_cold, high
+   range, 1.56 us after power-up, in the smooth part of a ramp where the step had grown to the
+   10 ns maximum that tstep gives. Second, the maximum step is now 5 ns (MAX_STEP in
+   dilrelax/oscillator.py). That start ran through with a 2 ns and a 5 ns maximum, as did six EN
+   starts with rshunt 1e11 that had stopped with 10 ns, and 32 starts of 3 us with rshunt 1e10
+   and 5 ns (12 EN starts as above, and high-range starts at ss_cold, ff_hot and tt on codes 0
+   to 127) all ran through. With trtol 1 kept, no bench reruns anything any more, and a stall
+   fails its run. These runs are Bench transients of commit 8782008 and later with the options
+   replaced, made on 2026-12-25 and not kept; the table in the verification notes has the
+   figures of the settings runs.
 
 Window bias in the duty cycle
    A fixed 5 us window on a 0.89 MHz clock holds 4.45 periods, so its high-time fraction read

@@ -10,9 +10,9 @@ Simulator settings
 ------------------
 
 Every whole-oscillator transient includes benches/options.spice: gear integration, reltol 1e-3,
-``trtol=1``, ``chgtol=1e-15`` and ``rshunt=1e10``. The design notes give the reasons (a NaN
-from a transistor model at a large Newton step stops the run on 'timestep too small'). A stall
-fails its run; nothing is rerun.
+``trtol=1``, ``chgtol=1e-15`` and ``rshunt=1e10``, with a maximum step of 5 ns. The design notes
+give the reasons (a NaN from a transistor model at a large Newton step stops the run on
+'timestep too small'). A stall fails its run; nothing is rerun.
 
 .. list-table:: Transient settings on the high range, code 64, tt, 13 us from power-up
    :header-rows: 1
@@ -57,6 +57,9 @@ fails its run; nothing is rerun.
      - 8
    * - trtol 1, chgtol 1e-15, rshunt 1e10
      - 12
+     - 0
+   * - trtol 1, chgtol 1e-15, rshunt 1e10, maximum step 5 ns
+     - 12 (and 20 high- and low-range starts of 3 us at ss_cold, ff_hot and tt)
      - 0
 
 These runs are transients of dilrelax.oscillator.Bench at commit 8782008 with the option line
