@@ -4,8 +4,9 @@ from functools import partial
 from dilrelax.errors import MeasurementError
 from dilrelax.oscillator import Conditions, SimulationError, TARGET_HZ, frequency, in_parallel, run, settled_run
 
-# record length and final window: 10 us of settling after EN, then 4 periods (low) or 8 or more (high)
-RUNS = {"high": (1, 11.4e-6, 1.2e-6), "low": (0, 14.2e-6, 4e-6)}
+# record length and final window: 10 us of settling after EN, then at least 3 periods of the
+# slowest code (low) or 6 (high)
+RUNS = {"high": (1, 11.4e-6, 1.2e-6), "low": (0, 16.2e-6, 6e-6)}
 
 
 def measure(name, code, range_high, length, window):

@@ -151,7 +151,9 @@ CI far over its time
    internal gate nodes), and the high range has 16 edges a microsecond. A looser truncation
    control was up to 2.2 times faster but stopped on NaN (above) and moved the high-range
    frequency by 0.09 % to 0.17 %. Fix within the benches: high-range windows of 1.2 us (at least
-   8 periods) in trim and span, and 4 us low-range windows in both. The
+   6 periods) in trim and span, and a 4 us low-range window in trim. A 4 us low-range window in
+   span held a single whole period at code 127 at ss_cold and in one mismatch sample, and those
+   runs failed in the second CI attempt of 2026-12-25, so span keeps 6 us there. The
    transients of one bench run one after the other while signoff keeps every core busy, and side
    by side once cores fall idle near the end of the run (in_parallel in dilrelax/oscillator.py),
    which shortens the last runs. A latch with fewer switching nodes per edge is the lever left
