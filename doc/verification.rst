@@ -256,6 +256,10 @@ offsets of either sign are not run yet and stand on the pending list.
 Figures of the CI run
 ---------------------
 
+The figures below are from the CI run of commit 778b890, made before the simulator settings,
+the windows and the start-up records were changed. The CI run of commit cee01d7, with the
+present settings, had not finished when these notes were written.
+
 The run is ``bash .ci/run`` on a fresh clone of commit 778b890 with an empty HOME, on 8 cores.
 signoff ran eight simulations at a time. The table lists the figures each command bench printed
 in its run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/command.log of that clone).
