@@ -256,13 +256,10 @@ offsets of either sign are not run yet and stand on the pending list.
 Figures of the CI run
 ---------------------
 
-The figures below are from the CI run of commit 778b890, made before the simulator settings,
-the windows and the start-up records were changed. The CI run of commit cee01d7, with the
-present settings, had not finished when these notes were written.
-
-The run is ``bash .ci/run`` on a fresh clone of commit 778b890 with an empty HOME, on 8 cores.
-signoff ran eight simulations at a time. The table lists the figures each command bench printed
-in its run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/command.log of that clone).
+The run is ``bash .ci/run`` on a fresh clone of commit cee01d7 with an empty HOME, on 8 cores,
+made on 2026-12-25. The tables list the figures each bench printed in its run folder
+(build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that clone). Every figure comes from the
+schematic netlists.
 
 .. list-table:: Trim bench, error from the target (%)
    :header-rows: 1
@@ -273,43 +270,40 @@ in its run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/command.log of tha
      - High range
    * - tt, 27 C, 1.2 V
      - 61
-     - +0.16
-     - -0.43
+     - +0.17
+     - -0.51
    * - tt, -40 C, 1.08 V / 1.32 V
      - 61
-     - +1.52 / -0.31
-     - +1.40 / -0.16
+     - +1.53 / -0.30
+     - +1.44 / +0.18
    * - tt, 125 C, 1.08 V / 1.32 V
      - 61
-     - -0.30 / -2.10
-     - -2.31 / -3.78
+     - -0.29 / -2.10
+     - -2.36 / -3.87
    * - ss_cold, 27 C, 1.2 V
      - 26
-     - +0.02
-     - +0.18
+     - +0.04
+     - +0.15
    * - ss_cold, -40 C, 1.08 V / 1.32 V
      - 26
-     - +1.77 / -0.32
-     - +2.75 / +0.53
+     - +1.68 / -0.41
+     - +3.56 / +0.38
    * - ss_cold, 125 C, 1.08 V / 1.32 V
      - 26
-     - -2.06 / -3.93
-     - -3.24 / -4.96
+     - -2.15 / -4.00
+     - -3.22 / -5.24
    * - ff_hot, 27 C, 1.2 V
      - 107
-     - +0.20
-     - -1.32
+     - +0.22
+     - -1.31
    * - ff_hot, -40 C, 1.08 V / 1.32 V
      - 107
-     - +1.28 / -0.43
-     - +0.22 / -1.08
+     - +1.30 / -0.41
+     - +0.24 / -1.08
    * - ff_hot, 125 C, 1.08 V / 1.32 V
      - 107
-     - +1.37 / -1.04
-     - -3.02 / -4.87
-
-The supply terms dominate at -40 C (about 1.8 % from 1.08 V to 1.32 V) and the integrator's offset
-and the high range's delay terms at 125 C.
+     - +1.41 / -1.01
+     - -3.02 / -4.86
 
 .. list-table:: Other benches
    :header-rows: 1
@@ -323,21 +317,21 @@ and the high range's delay terms at 125 C.
      - 49.96
      - 50.01
    * - span, cover (%)
-     - 22.6; 15.6 to 25.8 over the 10 mismatch samples
-     - 15.2
-     - 6.6
+     - 22.6; 15.5 to 25.7 over 10 of the 10 mismatch samples
+     - 14.8
+     - 6.5
    * - startup, within 1 % of final, low and high range (us)
      - 15.08, 17.74
-     - 16.24, unsettled (last two windows 0.42 % apart)
+     - 16.23, 22.05
      - 14.41, 15.41
    * - pushing, low range (%/V, stretch)
-     - 7.05
-     - 7.10
-     - 8.06
+     - 7.06
+     - 7.11
+     - 8.07
    * - error_loop, phase margin, worst of both ranges (deg)
      - 72.3
-     - 71.3
-     - still running when these notes were written
+     - 71.4
+     - 70.4
    * - iref_loop, phase margin (deg)
      - 57.9
      - 57.5
@@ -347,11 +341,69 @@ and the high range's delay terms at 125 C.
      - 0.310
      - 0.224
    * - supply, low and high range (uA)
-     - 18.70, 27.14
-     -
-     -
+     - 18.73, 27.19
+     - 
+     - 
 
-CPU time per run, from each command's own report in that run: function about 710 s, trim 1,240
-to 1,330 s (18,862 s over its 15 runs), span 1,590 to 2,000 s, supply 854 s. The run took far
-longer than its 30-minute plan, because a high-range transient costs about 35 s of CPU per
-simulated microsecond.
+.. list-table:: CPU time per bench in that run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time (s)
+     - Longest run (s)
+     - Source
+   * - bias_start
+     - 6
+     - 7
+     - 2
+     - wall time of the run folder
+   * - error_loop
+     - 3
+     - 3378
+     - 1170
+     - command's own report
+   * - function
+     - 3
+     - 2251
+     - 773
+     - command's own report
+   * - iref_loop
+     - 3
+     - 2
+     - 1
+     - wall time of the run folder
+   * - jitter
+     - 3
+     - 50
+     - 19
+     - wall time of the run folder
+   * - pushing
+     - 3
+     - 661
+     - 246
+     - command's own report
+   * - span
+     - 13
+     - 17021
+     - 1534
+     - command's own report
+   * - startup
+     - 3
+     - 4078
+     - 1400
+     - command's own report
+   * - supply
+     - 1
+     - 711
+     - 711
+     - command's own report
+   * - trim
+     - 15
+     - 16610
+     - 1289
+     - command's own report
+
+The whole run took 102m24.740s of wall time on 8 cores; signoff printed 'OPEN  spec         13 of 22 items passed, 5951 s' for the
+specification and 'PASS  faults       1 of 1 items passed, 185 s' for the fault, and the verdict 'SIGNOFF OPEN dilrelaxclock (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals'. That is far over the
+30-minute plan; the design notes give the reason (about 2.6 s of CPU per clock edge).
