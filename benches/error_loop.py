@@ -3,16 +3,16 @@ import sys
 import numpy as np
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Bench, Conditions, SimulationError, run
+from dilrelax.oscillator import SETTLE, STEP, TAU, Bench, Conditions, SimulationError, progress, run
 from dilrelax.stepfit import fit_second_order
-from dilrelax.waveform import crossings, read_table
+from dilrelax.waveform import crossings, pair_means, read_table
 
-# range, time of the TRIM step, record after it
-RUNS = {"low": (0, 12e-6, 12e-6), "high": (1, 12e-6, 10e-6)}
-STEP = 10e-9
+# range, time of the TRIM step, record after it (six and twelve loop time constants)
+RUNS = {"low": (0, SETTLE[0], 6 * TAU[0]), "high": (1, SETTLE[1], 12 * TAU[1])}
 
-# one code moves VTH by about 2 mV
-NOISE_FLOOR = 0.3e-3
+# code 64 to 72, one bit: eight codes move VTH by about 10 mV, well above the pair means' noise
+STEP_BIT = 3
+NOISE_FLOOR = 1e-3
 
 # VTH this close to the clamp or to VDD means the loop has run away
 RAIL_MARGIN = 0.2
@@ -21,19 +21,6 @@ CLAMP = 0.1
 
 class LoopRanAway(Exception):
     pass
-
-
-def period_means(time, clock, value, level):
-    """VTH averaged over each clock period, which removes the integrator's ripple."""
-    rising, _ = crossings(time, clock, level)
-    centres, means = [], []
-    for first, last in zip(rising[:-1], rising[1:]):
-        inside = (time >= first) & (time <= last)
-        if np.count_nonzero(inside) < 2:
-            continue
-        means.append(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-        centres.append(0.5 * (first + last))
-    return np.array(centres), np.array(means)
 
 
 def check_running(time, clock, vth, level, vdd, until):
@@ -49,20 +36,22 @@ def step_response(bench, name, range_high, step_at, record):
     saves = ["v(clk_out)", "v(xdut.vth)"]
     session = bench.session(f"loop_{name}", Conditions(code=64, range_high=range_high), saves)
     try:
+        progress(f"error_loop: {name} range, settling to {step_at * 1e6:.2f} us")
         table = session.run_until(step_at, STEP)
         data = read_table(table, saves)
         level = bench.vdd_nominal / 2
         check_running(data["time"], data["v(clk_out)"], data["v(xdut.vth)"], level, bench.vdd_nominal, step_at)
 
-        # code 64 to 65
-        session.set_source("vtrim0", 0.0, bench.vdd_nominal)
+        progress(f"error_loop: {name} range, code 64 to {64 + (1 << STEP_BIT)}, {record * 1e6:.2f} us")
+        session.set_source(f"vtrim{STEP_BIT}", 0.0, bench.vdd_nominal)
         table = session.run_until(step_at + record, STEP)
     finally:
         session.close()
     data = read_table(table, saves)
     check_running(data["time"], data["v(clk_out)"], data["v(xdut.vth)"], level, bench.vdd_nominal, step_at + record)
-    centres, means = period_means(data["time"], data["v(clk_out)"], data["v(xdut.vth)"], level)
-    keep = centres > step_at - 5e-6
+    # VTH over pairs of periods, so that the chopper's alternation cancels
+    centres, means = pair_means(data["time"], data["v(clk_out)"], data["v(xdut.vth)"], level)
+    keep = centres > step_at - 2.5 * TAU[range_high]
     return fit_second_order(centres[keep], means[keep], step_at, noise_floor=NOISE_FLOOR,
                             rails=(0.0, bench.vdd_nominal))
 

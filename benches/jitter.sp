@@ -30,31 +30,37 @@ rtrim0 trim0 0 1k
 xbias vdd 0 en nbias pbias bias
 xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 iref
 xrtrim vdd 0 vr tap preset trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
-xinteg vdd 0 en nbias pbias sna snb tap preset senseb vth it1 it2 it3 it4 integ
+xinteg vdd 0 en nbias pbias sna platenb tap preset sensea senseb pulla pullb chopa chopan chopb chopbn
++ rangeon vth it1 it2 it3 it4 integ
 
-* bank A charging, bank B in reset
+* bank A charging, bank B in reset, so transconductor B idles with both gates at VSS
 vhigh high 0 {vdd}
 rsteera high steera 1k
 rsteerd steerd 0 1k
 rsteerb steerb 0 1k
 rsensea high sensea 1k
 rsenseb senseb 0 1k
-rpulla pulla 0 1k
-rpullb high pullb 1k
 rreseta reseta 0 1k
 rresetb high resetb 1k
 xcapbank vdd 0 range ich steera steerd steerb sensea senseb pulla pullb reseta resetb
-+ plate platenb capbank
++ plate platenb rangeon capbank
+
+* choppers held in one state
+rchopa chopa 0 1k
+rchopan high chopan 1k
+rchopb chopb 0 1k
+rchopbn high chopbn 1k
+renableb enb 0 1k
 
 * a bank cannot set a DC point, so plate A is held at mid-ramp through its
 * sense switch, and the noiseless 1 kohm reads the charging current noise
 vmid midsource 0 dc 0.2 ac 1
 rcharge plate midsource 1k noisy=0
 
-* both sense nodes at their common mean, 5 kohm for each sense switch
+* sense A at its mean through 5 kohm for its sense switch; sense B stays on
+* bank B's pull-down
 vsense sensesource 0 dc 0.1 ac 1
 rsna sensesource sna 5k
-rsnb sensesource snb 5k
 
 * comparator A at its trip, INM through a noiseless 10 kohm because VTH
 * noise is taken from the integrator
@@ -62,8 +68,9 @@ vinp inpsource 0 dc 0.4 ac 1
 rinp inpsource inp 5k
 vinm inmsource 0 0.4
 rinm inmsource inm 10k noisy=0
-xcomp vdd 0 en range pbias inp inm out comp
-xload latchq out high 0 vdd 0 sg13g2_a21oi_1
+xcomp vdd 0 en enb range rangeon pbias inp inm out comp
+* latch input gate
+cload out 0 3f
 
 * estimated wire loads
 cwire_nbias nbias 0 20f
@@ -75,7 +82,7 @@ cwire_it2 it2 0 5f
 cwire_it3 it3 0 5f
 cwire_it4 it4 0 5f
 cwire_sna sna 0 4f
-cwire_snb snb 0 4f
+cwire_snb platenb 0 4f
 cwire_vth vth 0 10f
 cwire_inp inp 0 4f
 cwire_inm inm 0 10f
@@ -90,12 +97,12 @@ xchecksil checksil 0 0 rsil w=0.5e-6 l=14.14e-6 m=1 b=0
 rcheckideal checksource checkideal 1g noisy=0
 rideal checkideal 0 10k
 
-* The integrator's start flop must hold started high, because the preset
-* state shorts its first stage. Nodesets are lost in gmin stepping, so a
-* noiseless 1 kohm on the flop's slave node picks the state, and the run
-* checks that it carries only leakage there.
+* The integrator's preset cell must hold released high, because the preset
+* state ties VTH to the string. With EN high and sense B low the cell keeps
+* either state, and nodesets are lost in gmin stepping, so a noiseless
+* 1 kohm picks the state and the run checks that it carries only leakage.
 vstart startsource 0 {vdd}
-rstart startsource xinteg.xstarted.net5 1k noisy=0
+rstart startsource xinteg.released 1k noisy=0
 
 .option reltol=1e-5
 .control
@@ -110,10 +117,10 @@ setplot const
 let tapv = {$run}.tap
 let charge = ({$run}.plate - {$run}.midsource)/1k
 let half = supply/2
-let started = {$run}.xinteg.started
+let started = {$run}.xinteg.released
 let force_na = 1e9*abs({$run}.vstart#branch)
 if started < 0.9*supply or force_na > 100
-  echo "error: jitter bench, integrator start flop not set"
+  echo "error: jitter bench, integrator preset cell not released"
   quit 1
 end
 
@@ -251,7 +258,7 @@ setplot const
 let charge = ({$run}.plate - {$run}.midsource)/1k
 let vth = {$run}.vth
 let second = {$run}.xcomp.second
-let started = {$run}.xinteg.started
+let started = {$run}.xinteg.released
 let force_na = 1e9*abs({$run}.vstart#branch)
 let offset_mv = 1e3*(balance - tapv)
 let trip_mv = 1e3*(trip - vpk)
@@ -262,7 +269,7 @@ if abs(vth - vpk) > 0.05 or abs(second - half) > 0.2*supply
   quit 1
 end
 if started < 0.9*supply or force_na > 100
-  echo "error: jitter bench, integrator start flop not set"
+  echo "error: jitter bench, integrator preset cell not released"
   quit 1
 end
 
@@ -287,11 +294,35 @@ set threshold = $curplot
 * trips of a period and the loop passes it below crossover, so it counts in
 * full down to the record's lowest frequency (10^4 periods). The reset of a
 * plate adds the bank's kT/C once per half period.
+*
+* The operating point has transconductor A sensing and B idle, which is the
+* state of every half period. Each chopper toggles once per period, so the
+* first stage's input noise below the chopping frequency (half the clock) is
+* moved up to it and its odd harmonics, where the loop and the pair average
+* of the trips reject it. Below the chopping frequency the input noise of
+* the integrator is therefore taken at its density at the chopping
+* frequency, its white floor, and the flicker part is dropped. This treats
+* the chopper as ideal: the residue of its switch charge is a fixed offset,
+* not noise. One transconductor at a time integrates the ramp against TAP
+* over a period, so the loop gain is half the transfer from the sense node.
 setplot $threshold
 let f = real(frequency)
 let n = length(f)
 let df = f[1,n-1] - f[0,n-2]
-let loop = onoise_spectrum/inoise_spectrum/4
+let loop = onoise_spectrum/inoise_spectrum/2
+let k = 0
+while f[k] < 0.5/period and k < n - 1
+  let k = k + 1
+end
+let whitefloor = inoise_spectrum[k]
+let chopped = inoise_spectrum
+let j = 0
+while j < k
+  if inoise_spectrum[j] > whitefloor
+    let chopped[j] = whitefloor
+  end
+  let j = j + 1
+end
 let highpass = 1/(1 + loop^2)
 let gain = {$first}.onoise_spectrum/{$first}.inoise_spectrum
 let stage = (gain/gain[0])^2
@@ -308,7 +339,7 @@ let y = ({$current}.onoise_spectrum/1k)^2*window
 let current_a = sqrt(mean((y[1,n-1] + y[0,n-2])/2*df)*(n-1))
 
 * VTH in closed loop, sampled by both trips
-let y = onoise_spectrum^2*highpass*pair*stage
+let y = (onoise_spectrum*chopped/inoise_spectrum)^2*highpass*pair*stage
 let threshold_v = sqrt(mean((y[1,n-1] + y[0,n-2])/2*df)*(n-1))
 
 * loop crossover

@@ -2,21 +2,19 @@ import sys
 from functools import partial
 
 from dilrelax.errors import MeasurementError
-from dilrelax.oscillator import Conditions, SimulationError, frequency, in_parallel, run, settled_run
+from dilrelax.oscillator import SETTLE, Conditions, SimulationError, in_parallel, run, windowed_run
 
 SUPPLIES = (1.08, 1.32)
-SETTLED = 16e-6
-WINDOW = 6e-6
 
 
 def main():
     measured = []
     try:
         # both supplies through in_parallel, side by side while cores are idle
-        runs = in_parallel(*(partial(settled_run, f"pushing_{vdd}", Conditions(code=64, range_high=0, vdd=vdd), SETTLED)
-                             for vdd in SUPPLIES))
-        for vdd, (table, _) in zip(SUPPLIES, runs):
-            measured.append(frequency(table, SETTLED - WINDOW, SETTLED, vdd / 2).frequency)
+        runs = in_parallel(*(partial(windowed_run, f"pushing_{vdd}", Conditions(code=64, range_high=0, vdd=vdd),
+                                     SETTLE[0]) for vdd in SUPPLIES))
+        for vdd, (_, (stats,), _, _) in zip(SUPPLIES, runs):
+            measured.append(stats.frequency)
             print(f"f_{int(round(vdd * 100))}_hz = {measured[-1]:.6g}")
     except (MeasurementError, SimulationError) as error:
         print(f"pushing: {error}", file=sys.stderr)

@@ -5,8 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 from dilrelax.errors import MeasurementError
 from benches.startup import SETTLED as SETTLED_CHANGE
-from benches.startup import TOLERANCE, window_period
-from dilrelax.oscillator import ROOT, Conditions, SimulationError, corner_value, frequency, settled_run
+from benches.startup import TOLERANCE
+from dilrelax.oscillator import (ROOT, WINDOW_PERIODS, Conditions, SimulationError, corner_value, frequency,
+                                 settled_run)
 from dilrelax.waveform import crossings, read_table, settle_time
 
 CORNER = os.environ.get("DILRELAX_CORNER", "tt")
@@ -15,7 +16,7 @@ LATCH = ROOT / "build/netlist/latch.spice"
 
 # settled runs: record length and window per range
 SETTLED = {0: (16.2e-6, 6e-6), 1: (13.2e-6, 3e-6)}
-STARTUP = {0: (32e-6, 6e-6), 1: (28e-6, 3e-6)}
+STARTUP = {0: 32e-6, 1: 28e-6}
 
 
 def scaled_resistor(text, name, factor):
@@ -41,7 +42,8 @@ def settled_frequency(folder, overrides, range_high):
 
 
 def startup_settle(folder, extra, range_high):
-    length, window = STARTUP[range_high]
+    length = STARTUP[range_high]
+    count = WINDOW_PERIODS[range_high]
     vdd = corner_value("vdd", 1.2)
     extra = [line.replace("{vdd}", f"{vdd:g}") for line in extra]
     conditions = Conditions(code=64, range_high=range_high, enable_at=10e-6, ramp=10e-6, extra=extra,
@@ -50,9 +52,11 @@ def startup_settle(folder, extra, range_high):
     data = read_table(table, ["v(clk_out)"])
     rising, _ = crossings(data["time"], data["v(clk_out)"], vdd / 2)
 
-    # the same settled-record rule as the startup bench
-    period = window_period(rising, length - window, length, "record")
-    before = window_period(rising, length - 2 * window, length - window, "record")
+    # the same settled-record rule as the startup bench, two closing windows of whole periods
+    if rising.size < 2 * count + 1:
+        raise MeasurementError(f"{rising.size} rising edges, the two closing windows need {2 * count + 1}")
+    period = (rising[-1] - rising[-1 - count]) / count
+    before = (rising[-1 - count] - rising[-1 - 2 * count]) / count
     if abs(before / period - 1.0) > SETTLED_CHANGE:
         raise MeasurementError(f"the last two windows differ by {100.0 * (before / period - 1.0):.3f} %")
     return settle_time(rising, period, TOLERANCE), 1.0 / period

@@ -7,21 +7,40 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from dilrelax.errors import MeasurementError
-from dilrelax.waveform import period_duty, read_table
+from dilrelax.waveform import crossings, period_duty, period_window, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 TARGET_HZ = {0: 1.0e6, 1: 8.0e6}
+# loop time constant 2 C_INT/G_M on each range, and the whole periods of a measurement window,
+# an even count so that the chopper's long and short periods cancel inside it
+TAU = {0: 2e-6, 1: 0.25e-6}
+WINDOW_PERIODS = {0: 6, 1: 10}
+# the bias and the first change-overs take about 1 us after EN before the loop starts to settle
+SETTLE = {0: 0.2e-6 + 1e-6 + 5 * TAU[0], 1: 0.2e-6 + 1e-6 + 5 * TAU[1]}
 STEP = 10e-9
 # a 10 ns step in the smooth part of a period now and then took a Newton iterate to a NaN
 # (see benches/options.spice)
 MAX_STEP = 5e-9
 
+EXTENSIONS = 4
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+class ClockStopped(MeasurementError):
+    """Fewer whole periods than a window needs; carries the record for a duty reading."""
+
+    def __init__(self, message, table, level):
+        super().__init__(message)
+        self.table = table
+        self.level = level
 
 
 @dataclass
@@ -86,9 +105,6 @@ class Bench:
 
     def includes(self):
         lines = [f".include {self.header}"]
-        header_text = self.header.read_text()
-        if "sg13g2_stdcell" not in header_text:
-            lines.append(f".include {STDCELLS}")
         if self.netlist is not None:
             if self.overrides:
                 raise SimulationError("cell overrides apply to block-bench corners only")
@@ -143,6 +159,7 @@ class Session:
         self.saves = list(saves)
         self.time = 0.0
         self.parts = 0
+        self.table = None
         deck = bench.deck(name, conditions, self.saves)
         self.log = open(bench.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(
@@ -191,7 +208,34 @@ class Session:
         self.time = stop
         table = self.bench.folder / f"{self.name}.{self.parts}.txt"
         self.command(f"wrdata {table} {' '.join(self.saves)}")
+        self.table = table
         return table
+
+    def run_periods(self, start, count, level, period, clock="v(clk_out)"):
+        """Runs on until count whole periods of the clock begin at or after start; returns the table.
+        period is a first guess, which the edges seen so far correct."""
+        stop = max(self.time, start) + (count + 1.2) * period
+        for _ in range(EXTENSIONS):
+            table = self.run_until(stop, STEP)
+            data = read_table(table, [clock])
+            rising, _ = crossings(data["time"], data[clock], level)
+            edges = rising[rising >= start]
+            if edges.size >= count + 1:
+                return table
+            if edges.size >= 2:
+                period = max(period, float(np.mean(np.diff(edges))))
+            stop = self.time + (count + 1.5 - edges.size) * period
+        raise MeasurementError(
+            f"{self.name}: {max(edges.size - 1, 0)} whole periods after {start:g} s by {self.time:g} s, "
+            f"{count} were wanted")
+
+    def set_code(self, old, new, vdd):
+        """Moves the TRIM pins from one code to another, bit by bit, with 1 ns edges."""
+        for bit in range(7):
+            before = vdd if (old >> bit) & 1 else 0.0
+            after = vdd if (new >> bit) & 1 else 0.0
+            if before != after:
+                self.set_source(f"vtrim{bit}", before, after)
 
     def set_source(self, name, old, new, edge=1e-9):
         """Moves a bench source from old to new with a 1 ns edge, starting now."""
@@ -227,6 +271,36 @@ def settled_run(name, conditions, length, saves=("v(clk_out)",), folder=None, ov
         finally:
             session.close()
     return work(Bench(folder, overrides))
+
+
+def windowed_run(name, conditions, settle, windows=1, saves=("v(clk_out)",), folder=None, overrides=None):
+    """Settles to settle after power-up, then records windows of WINDOW_PERIODS whole periods back to
+    back. Returns the data, the PeriodStats of each window, the start of each and the bench."""
+    bench = Bench(folder, overrides)
+    count = WINDOW_PERIODS[conditions.range_high]
+    level = (conditions.vdd or bench.vdd_nominal) / 2
+    session = bench.session(name, conditions, list(saves))
+    try:
+        progress(f"{name}: code {conditions.code}, settling to {settle * 1e6:.2f} us")
+        table = session.run_until(settle, STEP)
+        progress(f"{name}: {windows} window(s) of {count} periods")
+        try:
+            table = session.run_periods(settle, windows * count, level, 1.05 / TARGET_HZ[conditions.range_high])
+        except MeasurementError as error:
+            raise ClockStopped(str(error), session.table, level) from None
+    finally:
+        session.close()
+    data = read_table(table, list(saves))
+    rising, _ = crossings(data["time"], data["v(clk_out)"], level)
+    edges = rising[rising >= settle]
+    starts = [float(edges[index * count]) for index in range(windows)]
+    stats = [period_window(data["time"], data["v(clk_out)"], level, start, count) for start in starts]
+    return data, stats, starts, bench
+
+
+def progress(text):
+    """A line on standard error as each step starts, so that a long run shows where it is."""
+    print(text, file=sys.stderr, flush=True)
 
 
 POLL_S = 15

@@ -198,3 +198,86 @@ def mean_over_periods(time, clock, value, level, start, stop):
     points = np.concatenate(([first], time[inside], [last]))
     samples = np.concatenate(([np.interp(first, time, value)], value[inside], [np.interp(last, time, value)]))
     return float(np.trapezoid(samples, points) / (last - first))
+
+
+def rising_window(time, clock, level, start, count):
+    """The count + 1 rising edges that bound the first count whole periods beginning at or after start."""
+    if count < 1:
+        raise MeasurementError(f"a window needs at least one period, not {count}")
+    rising, _ = crossings(time, clock, level)
+    edges = rising[rising >= start]
+    if edges.size < count + 1:
+        raise MeasurementError(
+            f"{max(edges.size - 1, 0)} whole periods after {start:g} s, the window needs {count}")
+    return edges[: count + 1]
+
+
+def period_window(time, clock, level, start, count):
+    """Period and duty over exactly count whole periods, the first beginning at or after start."""
+    time, clock = _arrays(time, clock)
+    edges = rising_window(time, clock, level, start, count)
+    _, falling = crossings(time, clock, level)
+    periods = np.diff(edges)
+    after = np.searchsorted(falling, edges[:-1], side="right")
+    if after[-1] >= falling.size or falling[after[-1]] >= edges[-1]:
+        raise MeasurementError(f"no falling edge inside the last period before {edges[-1]:g} s")
+    high = falling[after] - edges[:-1]
+    return PeriodStats(
+        period=float(np.mean(periods)),
+        duty=float(np.mean(high / periods)),
+        periods=int(periods.size),
+        spread=float(np.max(periods) - np.min(periods)),
+    )
+
+
+def alternation(periods):
+    """Difference of the mean odd and even period over pairs of periods, as a fraction of the mean."""
+    periods = np.asarray(periods, dtype=float)
+    if periods.size < 2 or periods.size % 2:
+        raise MeasurementError(f"alternation needs an even number of periods, got {periods.size}")
+    return float(abs(np.mean(periods[0::2]) - np.mean(periods[1::2])) / np.mean(periods))
+
+
+def pair_means(time, clock, value, level):
+    """Value averaged over every two successive clock periods, centred on the middle edge.
+
+    A chopped integrator makes successive periods alternate, and its output alternates with them,
+    so only a mean over a pair of periods is free of it."""
+    time, clock = _arrays(time, clock)
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape:
+        raise MeasurementError(f"{value.size} values against {time.size} time points")
+    rising, _ = crossings(time, clock, level)
+    if rising.size < 3:
+        raise MeasurementError(f"{rising.size} rising edges, a pair of periods needs 3")
+    centres, means = [], []
+    for first, middle, last in zip(rising[:-2], rising[1:-1], rising[2:]):
+        inside = (time > first) & (time < last)
+        points = np.concatenate(([first], time[inside], [last]))
+        samples = np.concatenate(([np.interp(first, time, value)], value[inside], [np.interp(last, time, value)]))
+        centres.append(middle)
+        means.append(np.trapezoid(samples, points) / (last - first))
+    return np.array(centres), np.array(means)
+
+
+def half_means(time, select, value, reference, level):
+    """Mean of value less reference over each interval where select is high, one per interval."""
+    time, select = _arrays(time, select)
+    value = np.asarray(value, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if value.shape != time.shape or reference.shape != time.shape:
+        raise MeasurementError("every vector needs the same time points")
+    rising, falling = crossings(time, select, level)
+    means = []
+    for start in rising:
+        after = falling[falling > start]
+        if after.size == 0:
+            break
+        stop = after[0]
+        inside = (time > start) & (time < stop)
+        points = np.concatenate(([start], time[inside], [stop]))
+        difference = value - reference
+        samples = np.concatenate(([np.interp(start, time, difference)], difference[inside],
+                                  [np.interp(stop, time, difference)]))
+        means.append(np.trapezoid(samples, points) / (stop - start))
+    return np.array(means), rising[: len(means)]

@@ -105,6 +105,37 @@ High-range unit for a ratio of 8
    oscillator adds and the high range's own timing terms, so the unit was sized on the whole
    oscillator at tt instead.
 
+Chopped integrator without first-stage gain
+   The first drawing of the chopped integrator read in-loop offsets of -16.0 mV (1 MHz rate) and
+   -20.8 mV (8 MHz rate) at tt and 1.08 V on its block bench, and up to -40.2 mV at ff_hot. Its
+   NMOS mirrors (w 4 um, l 2 um, in weak inversion at 0.23 V) had an output conductance of about
+   0.8 uS against the pair's 1.2 uS, so the first stage had almost no voltage gain. Any
+   difference between the sum node and the mirror's diode then drew a current that keeps its
+   sign when the chopper swaps the diode and output devices, and the chopper cannot remove it.
+   The sum node sat about 21 mV below the diode because the second stage, on 0.6 uA, swung
+   exponentially with the first stage's output current. The mirrors were cascoded at their
+   drains from a bias made inside the cell, the replica second stage gave way to a load copied
+   from a tail, and the pair was narrowed to take capacitance off its sources. The offsets at tt
+   fell to a few millivolts; the corners are in the attempts below.
+
+Sense B held off its pull-down in the jitter bench
+   The jitter bench drove both sense nodes from one source through 5 kohm, which overrode bank
+   B's pull-down, so transconductor B's gate sat at the sense level instead of VSS and sent
+   0.24 uA into the sum node. Sense B is now left on its bank's pull-down, the state of every half
+   period.
+
+Comparator disabled current through its load
+   With the second-stage load sources on the switched supply, the PMOS that holds the output high
+   while EN is low fed current backwards through them into the tail, 0.5 uA to 0.8 uA. The load
+   sources moved to VDD, which took the current to 0.6 nA at tt.
+
+Latch edges of one change-over apart
+   The first latch of the project's own transistors took its two change-over phases from the RC
+   node and a gate after it, and the four edges of the one change-over edge were up to 137 ps
+   apart at tt. The phases now come from one sharp node through an inverter and a pass gate that
+   switch together, one stage before each output, and the skew is 18.3 ps at worst (ss_cold,
+   1.08 V).
+
 Attempts at missed limits
 -------------------------
 
@@ -126,6 +157,52 @@ drift_low and drift_high
       In the CI run of commit 778b890 drift_low is worst at -3.93 % and drift_high at -4.96 %,
       both at ss_cold, 125 C and 1.32 V, against +-2.5 % and +-3.5 %. At -40 C the error moves by
       about 1.8 % between 1.08 V and 1.32 V, so the supply dependence is the next term to take on.
+
+In-loop offset of the chopped integrator at the two rates (design review finding 17)
+   The integ block bench holds VTH at 0.38 V with a servo on TAP and reads the offset as the mean
+   of SNA + SNB - TAP over two pairs of periods, at the 1 MHz and 8 MHz rates. The two must agree
+   within 0.1 mV at every corner. Each attempt below was run with ``benches/run_block.sh
+   benches/blocks/integ.sp`` on a scratch copy of the integ netlist at tt and 1.08 V unless
+   named otherwise; figures are low rate, high rate and their difference in mV.
+
+   1. First drawing (8 um pair, 4/2 um mirrors, replica second stage): -16.00, -20.76, -4.77;
+      ss_cold -21.51, -33.92, -12.41; ff_hot -27.72, -40.17, -12.44.
+   2. Second stage doubled (replica, limit and gain devices twice as wide): -20.51, -32.08,
+      -11.57.
+   3. Mirrors 2/1 um: -23.33, -34.60, -11.26.
+   4. Pair 4 um: -16.46, -23.40, -6.94.
+   5. Mirrors cascoded from an internal bias of 0.39 V (2/4 um bottom, 8/1 um cascode), replica
+      second stage: -10.6, -25.8, with the sum node 42 mV below the diode. A weaker bias of
+      0.27 V put the bottom devices in triode and broke the loop.
+   6. As 5 with the replica rescaled to the new mirror: -2.40, -2.99.
+   7. As 6 with each degeneration resistor in four segments: -2.53, -6.79 (dropped).
+   8. Second stage load copied from a tail, gain device 2 um to 3.7 um, pair 8 um or 2 um: from
+      +40.6 to -9.0 on the high rate; the difference follows the step between sum and diode at
+      the toggle (about 0.27 mV per mV) and the low-rate offset follows their mean difference
+      (about 0.2 mV per mV with the 2 um pair).
+   9. Gain device 3.6 um, pair 2 um (kept): -3.15, -3.29, -0.15 at tt 1.08 V; -2.67, -1.64, +1.03
+      at tt 1.32 V; ss_cold 1.08 V -3.84, -8.23, -4.38; ss_hot 1.32 V +4.78, +17.67, +12.90;
+      ff_hot 1.08 V -1.83, -15.01, -13.18. The hot corners move the drop across MLIMIT under the
+      gain device from 13 mV to 30 mV, which carries the sum node from 25 mV below the diode to
+      10 mV above it.
+   10. MLIMIT widened to 18 um (6 mV of drop), gain device 2.4 um to 3.3 um: tt +1.29 to -8.64 on
+       the high rate, ff_hot -51.4, where the cascodes had left saturation.
+   11. Cascode bias from two stacked diodes (24/1 um over a copy of a bottom device), so each
+       cascode keeps 60 mV to 100 mV at every corner instead of 28 mV to 40 mV at 125 C: tt -3.29,
+       -2.32, +0.97; ss_hot 1.08 V +1.80, +9.47, +7.67; ff_hot 1.08 V -6.64, -15.31, -8.67.
+   12. Second-stage input as an exact copy of the mirror stack (gain device 2/4 um under its own
+       cascode): the sum node sat 11 mV to 50 mV above the diode, tt +2.25, +12.97, +10.73.
+   13. Load of two tail copies (+0.8 uA of supply): ss_hot 1.08 V +2.57, +10.17, +7.59 and ff_hot
+       -1.83, -4.88, -3.06, with both cold corners worse.
+   14. As 11 with the pair 2/1 um, bottom devices 2.8/4 um and a 5 um gain device (kept): tt -2.42,
+       -0.59, +1.83; ss_cold -3.04, -2.33, +0.71; ss_hot 1.32 V +1.71, +10.39, +8.67; ff_cold
+       -3.47, -4.77, -1.30; ff_hot 1.08 V -7.67, -13.19, -5.52 (``make blocks``, verification
+       notes). At 125 C the window between the cascodes' and the pair's headroom is too small
+       for ss_hot and ff_hot at once, and what is left at ss_hot follows the step between sum
+       and diode at the toggle (23 mV to 27 mV), which falls at the top of the other bank's
+       ramp. With that step at zero the two rates still differ by about -1.5 mV at tt and -8 mV
+       at ff_hot, so a part of the difference has another cause, not yet found. The row stays
+       pending after these attempts.
 
 startup_high at ss_cold
    In the CI run of commit 778b890 the high-range start-up record at ss_cold ended with two 3 us

@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, in two rounds, by reviewers who had only the
+The plan was reviewed before any circuit was drawn, in two rounds, and again after the first
+circuit had been simulated at every corner (findings 17 to 20), by reviewers who had only the
 specification and the plan. Each finding below was worked as a concrete case against the plan's own
-numbers and the kit's model cards. The fixes are part of the first circuit. A second set of cases,
+numbers and the kit's model cards. The fixes of findings 1 to 16 are part of the first circuit and
+those of findings 17 to 20 of the second. A second set of cases,
 found by reading the plan and the specification without simulation, is listed after the first.
 
 "Runs now" means that the covering test or run is part of CI or of a make target today. "Later"
@@ -126,14 +128,45 @@ Findings of the plan review
      - An AC bench cannot see the error loop, which has no DC operating point, and an ideal
        stand-in is not allowed.
      - high
-     - error_loop is a transient: after settling, TRIM steps by one code and the period-averaged
-       VTH is fitted to a second-order response.
+     - error_loop is a transient: after settling, TRIM steps by 8 codes and VTH, averaged over
+       pairs of periods, is fitted to a second-order response.
      - loop_phase_margin at every corner; the fit's own tests; the swap fault (runs now).
    * - 16
      - A separate model bench re-trims nine more times.
      - medium
      - The model's agreement is printed by the trim bench, which shares its runs.
      - model_agreement (later, with the model).
+   * - 17
+     - A chopper that toggles while its two gates sit at VSS and V_TAP demodulates the pair's own
+       settling, whose sign stays the same at every toggle: about 4.5 ns a toggle, 3.6 % at 8 MHz.
+     - high
+     - Each transconductor sees its sense node against TAP in its own half only, both gates at VSS
+       in its idle half, and toggles there, on the other bank's trip edge. V_TAP is 0.2 V, R_T
+       62.5 kohm, R_TOP 125 kohm, and f = 1/(4 R_T C).
+     - integ bench (``make blocks``, outside CI): in-loop offset at the 1 MHz and 8 MHz rates and
+       their difference at every corner and both supply ends; not met, listed in signoff/pending.
+       freq_high_trimmed at every corner (runs now).
+   * - 18
+     - The TAP gate of each transconductor is charged from TAP every period, a ratio error of
+       C_G/(2 C) that spreads with the gate capacitance.
+     - medium
+     - Counted as a capacitance ratio and absorbed by the high-range unit; its spread is budgeted.
+     - integ bench: mean current drawn from TAP as a fraction of I_R at 8 MHz at every corner
+       (``make blocks``, outside CI).
+   * - 19
+     - The transistor ceiling and the CPU lever of the plan could not both hold.
+     - medium
+     - A transistor budget per block, 280 in all; chopper toggles on existing edges; span's two
+       codes in one transient; CI estimated per bench from its run lengths.
+     - ``make count`` and tests/test_count.py (runs now, in CI); CPU time per bench beside its
+       estimate from scripts/cpu_times.py (runs now, in CI, recorded in the verification notes).
+   * - 20
+     - Windows and averages that are not whole chopping cycles read the period alternation.
+     - medium
+     - Every window holds an even number of periods (6 low, 10 high), VTH is averaged over pairs of
+       periods, and error_loop steps TRIM by 8 codes.
+     - tests/test_stepfit.py, whose records carry a known alternation of +-1 mV at half the clock
+       rate (runs now, in CI); loop_phase_margin; the function bench's alternation_pct.
 
 Cases of the second reading
 ---------------------------

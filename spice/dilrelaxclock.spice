@@ -7,14 +7,14 @@ xbias VDD VSS EN nbias pbias bias
 xiref VDD VSS EN VREF nbias pbias vr ich it1 it2 it3 it4 iref
 
 xcore VDD VSS EN RANGE nbias pbias vr ich it1 it2 it3 it4
-+ steerA steerD steerB senseA senseB pullA pullB resetA resetB
-+ TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] sna snb vth tap core
++ steerA steerD steerB senseA senseB resetA resetB chopA chopAN chopB chopBN
++ TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] sna snb vth tap rangeOn core
 
-xcompA VDD VSS EN RANGE pbias sna vth compA comp
-xcompB VDD VSS EN RANGE pbias snb vth compB comp
+xcompA VDD VSS EN enB RANGE rangeOn pbias sna vth compA comp
+xcompB VDD VSS EN enB RANGE rangeOn pbias snb vth compB comp
 
-xlatch VDD VSS EN compA compB steerA steerD steerB senseA senseB pullA pullB
-+ resetA resetB CLK_OUT latch
+xlatch VDD VSS EN compA compB steerA steerD steerB senseA senseB resetA resetB
++ chopA chopAN chopB chopBN enB CLK_OUT latch
 
 * estimated wire loads between blocks, 0.1 fF/um of Metal2
 cwire_nbias nbias VSS 20f
@@ -35,9 +35,13 @@ cwire_steerD steerD VSS 5f
 cwire_steerB steerB VSS 5f
 cwire_senseA senseA VSS 5f
 cwire_senseB senseB VSS 5f
-cwire_pullA pullA VSS 5f
-cwire_pullB pullB VSS 5f
 cwire_resetA resetA VSS 5f
 cwire_resetB resetB VSS 5f
+cwire_chopA chopA VSS 5f
+cwire_chopAN chopAN VSS 5f
+cwire_chopB chopB VSS 5f
+cwire_chopBN chopBN VSS 5f
+cwire_enB enB VSS 5f
+cwire_rangeOn rangeOn VSS 5f
 
 .ends dilrelaxclock

@@ -20,7 +20,7 @@ def transistors(text):
 def test_every_transistor_has_junction_areas(cell, tmp_path):
     netlist = NETLISTS / f"{cell}.spice"
     assert netlist.exists(), f"{netlist} is missing: run make netlists first"
-    text = netlist.read_text()
+    text = re.sub(r"\n\+", " ", netlist.read_text())
     ports = re.search(rf"^\.subckt {cell} (.*)$", text, re.M | re.I).group(1).split()
     devices = transistors(text)
     assert devices, f"{cell} places no transistor of its own"
@@ -28,7 +28,7 @@ def test_every_transistor_has_junction_areas(cell, tmp_path):
     # the kit's subcircuit computes the areas while the instance is set up, before any analysis
     show = [f"show n.xcell.{name.lower()}.n{model.lower()} : as ad" for name, model in devices]
     deck = [f"junction areas of {cell}", f".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ",
-            ".lib cornerCAP.lib cap_typ", f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+            ".lib cornerCAP.lib cap_typ",
             f".include {netlist}", f"xcell {' '.join(f'n{index}' for index in range(len(ports)))} {cell}",
             ".control", "setcirc", *show, "quit 0", ".endc", ".end"]
     (tmp_path / "areas.sp").write_text("\n".join(deck) + "\n")

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from dilrelax import MeasurementError, fit_second_order, phase_margin, unit_step
+from dilrelax.waveform import pair_means
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP_TIME = 20e-6
@@ -193,3 +194,40 @@ def test_cli_stepfit_on_clock_exits_1():
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("stepfit: ")
+
+
+# chopped loop: VTH alternates from one clock period to the next
+
+
+def chopped_record(zeta, alternation, period=125e-9, step_at=2.5e-6, stop=5.5e-6, seed=5):
+    rng = np.random.default_rng(seed)
+    wn = 2.0 * math.pi * 0.6e6
+    time = np.cumsum(rng.uniform(0.5e-9, 2.5e-9, size=int(stop / 1e-9)))
+    time = time[time < stop]
+    phase = (time / period) % 1.0
+    index = np.floor(time / period)
+    clock = np.where(phase < 0.5, 1.2, 0.0)
+    # a triangle of zero mean inside each period, and a square at half the clock rate
+    ripple = 2e-3 * (np.abs(2.0 * phase - 1.0) - 0.5)
+    square = alternation * np.where(index % 2 == 0, 1.0, -1.0)
+    vth = 0.38 + 0.010 * reference_step(time - step_at, zeta, wn) + ripple + square
+    return time, clock, vth, wn
+
+
+@pytest.mark.parametrize("zeta", [0.4, 0.8])
+@pytest.mark.parametrize("alternation", [1e-3, -1e-3])
+def test_fit_through_pair_means_ignores_alternation(zeta, alternation):
+    time, clock, vth, wn = chopped_record(zeta, alternation)
+    centres, means = pair_means(time, clock, vth, 0.6)
+    keep = centres > 2.5e-6 - 0.6e-6
+    fit = fit_second_order(centres[keep], means[keep], 2.5e-6, noise_floor=1e-3)
+
+    assert abs(fit.phase_margin_deg - reference_phase_margin(zeta)) < 3.0
+    assert fit.step == pytest.approx(0.010, rel=0.05)
+
+
+def test_pair_means_cancel_alternation_and_ripple():
+    time, clock, vth, _ = chopped_record(0.8, 1e-3, step_at=10e-6)
+    centres, means = pair_means(time, clock, vth, 0.6)
+    before = centres < 9e-6
+    assert np.max(np.abs(means[before] - 0.38)) < 2e-5

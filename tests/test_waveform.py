@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from dilrelax import MeasurementError, crossings, high_fraction, period_duty, read_table, settle_time
+from dilrelax.waveform import alternation, half_means, period_window
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -352,3 +353,50 @@ def test_mean_over_periods_needs_edges():
     time = np.linspace(0.0, 5e-6, 1001)
     with pytest.raises(MeasurementError):
         mean_over_periods(time, np.zeros_like(time), np.ones_like(time), 0.6, 1e-6, 5e-6)
+
+
+# windows of whole periods
+
+
+def alternating_clock(short, long, count, rng):
+    periods = np.array([short if index % 2 else long for index in range(count)])
+    rising = np.concatenate([[0.3e-6], 0.3e-6 + np.cumsum(periods)])
+    falling = rising[:-1] + 0.5 * periods
+    return rising, periods, pulse_train(rising[:-1], falling, 1e-9, rising[-1] + 0.2e-6, rng)
+
+
+def test_period_window_takes_exactly_the_periods_asked():
+    rising, periods, (time, value) = alternating_clock(0.99e-6, 1.01e-6, 14, np.random.default_rng(3))
+    stats = period_window(time, value, LEVEL, rising[2] - 0.1e-6, 6)
+    assert stats.periods == 6
+    assert stats.period == pytest.approx(np.mean(periods[2:8]), rel=1e-6)
+    assert stats.duty == pytest.approx(0.5, abs=1e-3)
+
+
+def test_period_window_without_enough_periods_raises():
+    rising, _, (time, value) = alternating_clock(0.99e-6, 1.01e-6, 8, np.random.default_rng(3))
+    with pytest.raises(MeasurementError, match="window needs 6"):
+        period_window(time, value, LEVEL, rising[4] - 0.1e-6, 6)
+
+
+@pytest.mark.parametrize("short, long", [(0.997e-6, 1.003e-6), (1.003e-6, 0.997e-6)])
+def test_alternation_of_long_and_short_periods(short, long):
+    _, periods, _ = alternating_clock(short, long, 6, np.random.default_rng(4))
+    assert alternation(periods) == pytest.approx(0.006, rel=1e-6)
+
+
+def test_alternation_needs_pairs():
+    with pytest.raises(MeasurementError, match="even number"):
+        alternation([1e-6, 1e-6, 1e-6])
+
+
+def test_half_means_of_known_ramp():
+    # a sawtooth from 0 to 0.4 V in each high half of select, against a 0.2 V reference, has mean zero
+    time = np.linspace(0.0, 4e-6, 40001)
+    phase = (time / 1e-6) % 1.0
+    select = np.where(phase < 0.5, 1.2, 0.0)
+    ramp = np.where(phase < 0.5, 0.8 * phase, 0.0) + 0.003
+    means, starts = half_means(time, select, ramp, np.full(time.size, 0.2), LEVEL)
+    assert means.size == 3
+    np.testing.assert_allclose(means, 0.003, atol=1e-4)
+    np.testing.assert_allclose(starts, [1e-6, 2e-6, 3e-6], atol=1e-9)

@@ -83,9 +83,17 @@ C {lab_pin.sym} 880 0 0 0 {name=l46 lab=kick}
 C {lab_pin.sym} 920 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l48 lab=VSS}
 T {enable} 880 -300 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 940 -200 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 900 -200 0 0 {name=l49 lab=EN}
-C {lab_pin.sym} 980 -200 0 1 {name=l50 lab=disable}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=MPINV l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter, only gates to drive} 940 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 -230 0 1 {name=l59 lab=VDD}
+C {lab_pin.sym} 920 -200 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 880 -200 0 0 {name=l49 lab=EN}
+C {lab_pin.sym} 920 -170 0 1 {name=l50 lab=disable}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=MNINV l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l61 lab=disable}
+C {lab_pin.sym} 880 -100 0 0 {name=l62 lab=EN}
+C {lab_pin.sym} 920 -70 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 920 -100 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pbias to VDD while disabled} 1240 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -230 0 1 {name=l51 lab=VDD}

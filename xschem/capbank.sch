@@ -13,15 +13,16 @@ C {ipin.sym} -400 -450 0 0 {name=p6 lab=STEERD}
 C {ipin.sym} -400 -420 0 0 {name=p7 lab=STEERB}
 C {ipin.sym} -400 -390 0 0 {name=p8 lab=SENSEA}
 C {ipin.sym} -400 -360 0 0 {name=p9 lab=SENSEB}
-C {ipin.sym} -400 -330 0 0 {name=p10 lab=PULLA}
-C {ipin.sym} -400 -300 0 0 {name=p11 lab=PULLB}
+C {opin.sym} -400 -330 0 0 {name=p10 lab=PULLA}
+C {opin.sym} -400 -300 0 0 {name=p11 lab=PULLB}
 C {ipin.sym} -400 -270 0 0 {name=p12 lab=RESETA}
 C {ipin.sym} -400 -240 0 0 {name=p13 lab=RESETB}
 C {opin.sym} -400 -210 0 0 {name=p14 lab=SNA}
 C {opin.sym} -400 -180 0 0 {name=p15 lab=SNB}
+C {opin.sym} -400 -150 0 0 {name=p16 lab=RANGEON}
 T {bank A: one fixed unit for the high range, seven more by RANGE for the low range} 0 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA0 model=cap_cmim w=17.03e-6 l=17.03e-6 m=1 spiceprefix=X}
-T {high-range unit, 0.44 pF, sized on the whole oscillator at tt so that the 8 MHz range sits at 8 times the 1 MHz range} 20 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA0 model=cap_cmim w=17.52e-6 l=17.52e-6 m=1 spiceprefix=X}
+T {high-range unit, about 0.47 pF, sized on the whole oscillator at tt so that the 8 MHz range sits at 8 times the 1 MHz range} 20 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=plateA}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CA1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
@@ -48,7 +49,7 @@ C {lab_pin.sym} 700 -30 0 0 {name=l15 lab=plateA}
 C {lab_pin.sym} 700 30 0 0 {name=l16 lab=bottomA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=MRA l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {range switch, w 10u keeps the pedestal I_C*Ron under 0.5 mV} 920 130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 860 100 0 0 {name=l17 lab=rangeOn}
+C {lab_pin.sym} 860 100 0 0 {name=l17 lab=RANGEON}
 C {lab_pin.sym} 900 70 0 1 {name=l18 lab=bottomA}
 C {lab_pin.sym} 900 130 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 900 100 0 1 {name=l20 lab=VSS}
@@ -72,7 +73,7 @@ C {lab_pin.sym} 620 330 0 1 {name=l31 lab=SNA}
 C {lab_pin.sym} 620 300 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MDSNA l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half-size dummy on the plate side} 940 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 300 0 0 {name=l33 lab=senseAb}
+C {lab_pin.sym} 880 300 0 0 {name=l33 lab=PULLA}
 C {lab_pin.sym} 920 270 0 1 {name=l34 lab=plateA}
 C {lab_pin.sym} 920 330 0 1 {name=l35 lab=plateA}
 C {lab_pin.sym} 920 300 0 1 {name=l36 lab=VSS}
@@ -89,7 +90,7 @@ C {lab_pin.sym} 1520 270 0 1 {name=l42 lab=plateA}
 C {lab_pin.sym} 1520 330 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1520 300 0 1 {name=l44 lab=VSS}
 T {bank B: the mirror image of bank A} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CB0 model=cap_cmim w=17.03e-6 l=17.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CB0 model=cap_cmim w=17.52e-6 l=17.52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l45 lab=plateB}
 C {lab_pin.sym} 0 630 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CB1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
@@ -114,7 +115,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CB7 model=cap_cmim w=18.2e-6 l=18.2
 C {lab_pin.sym} 700 570 0 0 {name=l59 lab=plateB}
 C {lab_pin.sym} 700 630 0 0 {name=l60 lab=bottomB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 700 0 0 {name=MRB l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 700 0 0 {name=l61 lab=rangeOn}
+C {lab_pin.sym} 860 700 0 0 {name=l61 lab=RANGEON}
 C {lab_pin.sym} 900 670 0 1 {name=l62 lab=bottomB}
 C {lab_pin.sym} 900 730 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 900 700 0 1 {name=l64 lab=VSS}
@@ -134,7 +135,7 @@ C {lab_pin.sym} 620 870 0 1 {name=l74 lab=plateB}
 C {lab_pin.sym} 620 930 0 1 {name=l75 lab=SNB}
 C {lab_pin.sym} 620 900 0 1 {name=l76 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MDSNB l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 900 0 0 {name=l77 lab=senseBb}
+C {lab_pin.sym} 880 900 0 0 {name=l77 lab=PULLB}
 C {lab_pin.sym} 920 870 0 1 {name=l78 lab=plateB}
 C {lab_pin.sym} 920 930 0 1 {name=l79 lab=plateB}
 C {lab_pin.sym} 920 900 0 1 {name=l80 lab=VSS}
@@ -155,7 +156,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l89 lab=STEERD}
 C {lab_pin.sym} 20 1170 0 1 {name=l90 lab=ICH}
 C {lab_pin.sym} 20 1230 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l92 lab=VSS}
-T {local inverters for the dummy gates and the range switch} 400 1060 0 0 0.3 0.3 {}
+T {local inverters for the dummy gates, the sense pull-downs and the range switch, also used by integ} 400 1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1150 0 0 {name=MIP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {minimum inverters, loads are a few fF} 440 1150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 1150 0 0 {name=l93 lab=STEERA}
@@ -180,31 +181,31 @@ C {lab_pin.sym} 620 1250 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=MIP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1150 0 0 {name=l109 lab=SENSEA}
 C {lab_pin.sym} 820 1120 0 1 {name=l110 lab=VDD}
-C {lab_pin.sym} 820 1180 0 1 {name=l111 lab=senseAb}
+C {lab_pin.sym} 820 1180 0 1 {name=l111 lab=PULLA}
 C {lab_pin.sym} 820 1150 0 1 {name=l112 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=MIN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1250 0 0 {name=l113 lab=SENSEA}
-C {lab_pin.sym} 820 1220 0 1 {name=l114 lab=senseAb}
+C {lab_pin.sym} 820 1220 0 1 {name=l114 lab=PULLA}
 C {lab_pin.sym} 820 1280 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 820 1250 0 1 {name=l116 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1150 0 0 {name=MIP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1150 0 0 {name=l117 lab=SENSEB}
 C {lab_pin.sym} 1020 1120 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 1020 1180 0 1 {name=l119 lab=senseBb}
+C {lab_pin.sym} 1020 1180 0 1 {name=l119 lab=PULLB}
 C {lab_pin.sym} 1020 1150 0 1 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1250 0 0 {name=MIN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1250 0 0 {name=l121 lab=SENSEB}
-C {lab_pin.sym} 1020 1220 0 1 {name=l122 lab=senseBb}
+C {lab_pin.sym} 1020 1220 0 1 {name=l122 lab=PULLB}
 C {lab_pin.sym} 1020 1280 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1020 1250 0 1 {name=l124 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1150 0 0 {name=MIP5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 1150 0 0 {name=l125 lab=RANGE}
 C {lab_pin.sym} 1220 1120 0 1 {name=l126 lab=VDD}
-C {lab_pin.sym} 1220 1180 0 1 {name=l127 lab=rangeOn}
+C {lab_pin.sym} 1220 1180 0 1 {name=l127 lab=RANGEON}
 C {lab_pin.sym} 1220 1150 0 1 {name=l128 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1250 0 0 {name=MIN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1250 0 0 {name=l129 lab=RANGE}
-C {lab_pin.sym} 1220 1220 0 1 {name=l130 lab=rangeOn}
+C {lab_pin.sym} 1220 1220 0 1 {name=l130 lab=RANGEON}
 C {lab_pin.sym} 1220 1280 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1220 1250 0 1 {name=l132 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MDRSA l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -4,191 +4,346 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -600 -570 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -600 -540 0 0 {name=p3 lab=EN}
-C {ipin.sym} -600 -480 0 0 {name=p5 lab=NBIAS}
-C {ipin.sym} -600 -450 0 0 {name=p6 lab=PBIAS}
-C {ipin.sym} -600 -420 0 0 {name=p7 lab=SNA}
-C {ipin.sym} -600 -390 0 0 {name=p8 lab=SNB}
-C {ipin.sym} -600 -360 0 0 {name=p9 lab=TAP}
-C {ipin.sym} -600 -345 0 0 {name=p15 lab=PRESET}
-C {ipin.sym} -600 -335 0 0 {name=p16 lab=SENSEB}
-C {opin.sym} -600 -330 0 0 {name=p10 lab=VTH}
-C {iopin.sym} -600 -300 0 0 {name=p11 lab=IT1}
-C {iopin.sym} -600 -270 0 0 {name=p12 lab=IT2}
-C {iopin.sym} -600 -240 0 0 {name=p13 lab=IT3}
-C {iopin.sym} -600 -210 0 0 {name=p14 lab=IT4}
-T {transconductor A: sense A against TAP, tails IT1 and IT2 from iref} -200 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=MA1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {small gate on the sense node, body on source for headroom} -160 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} -220 0 0 0 {name=l1 lab=SNA}
+C {iopin.sym} -800 -700 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -800 -670 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -800 -640 0 0 {name=p3 lab=EN}
+C {ipin.sym} -800 -610 0 0 {name=p4 lab=NBIAS}
+C {ipin.sym} -800 -580 0 0 {name=p5 lab=PBIAS}
+C {ipin.sym} -800 -550 0 0 {name=p6 lab=SNA}
+C {ipin.sym} -800 -520 0 0 {name=p7 lab=SNB}
+C {ipin.sym} -800 -490 0 0 {name=p8 lab=TAP}
+C {ipin.sym} -800 -460 0 0 {name=p9 lab=PRESET}
+C {ipin.sym} -800 -430 0 0 {name=p10 lab=SENSEA}
+C {ipin.sym} -800 -400 0 0 {name=p11 lab=SENSEB}
+C {ipin.sym} -800 -370 0 0 {name=p12 lab=PULLA}
+C {ipin.sym} -800 -340 0 0 {name=p13 lab=PULLB}
+C {ipin.sym} -800 -310 0 0 {name=p14 lab=CHOPA}
+C {ipin.sym} -800 -280 0 0 {name=p15 lab=CHOPAN}
+C {ipin.sym} -800 -250 0 0 {name=p16 lab=CHOPB}
+C {ipin.sym} -800 -220 0 0 {name=p17 lab=CHOPBN}
+C {ipin.sym} -800 -190 0 0 {name=p18 lab=RANGEON}
+C {opin.sym} -800 -160 0 0 {name=p19 lab=VTH}
+C {iopin.sym} -800 -130 0 0 {name=p20 lab=IT1}
+C {iopin.sym} -800 -100 0 0 {name=p21 lab=IT2}
+C {iopin.sym} -800 -70 0 0 {name=p22 lab=IT3}
+C {iopin.sym} -800 -40 0 0 {name=p23 lab=IT4}
+T {transconductor A} -400 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=MPA1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 0 0 0 {name=l1 lab=gateA1}
 C {lab_pin.sym} -180 -30 0 1 {name=l2 lab=IT1}
 C {lab_pin.sym} -180 0 0 1 {name=l3 lab=IT1}
-C {lab_pin.sym} -180 30 0 1 {name=l4 lab=sumX}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MA2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matched to MA1} 240 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 180 0 0 0 {name=l5 lab=TAP}
-C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=IT2}
-C {lab_pin.sym} 220 0 0 1 {name=l7 lab=IT2}
-C {lab_pin.sym} 220 30 0 1 {name=l8 lab=sumY}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=RDA1 w=0.5e-6 l=903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {two halves of 470 kohm: G_M near 2 uS, and a tail runs dry only past 1.5 V, against a 0.38 V span} 20 -130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -130 0 0 {name=l9 lab=IT1}
-C {lab_pin.sym} 0 -70 0 0 {name=l10 lab=degenA}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RDA2 w=0.5e-6 l=903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l11 lab=degenA}
-C {lab_pin.sym} 0 30 0 0 {name=l12 lab=IT2}
-T {transconductor B: sense B against TAP, tails IT3 and IT4} -200 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=MB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -220 300 0 0 {name=l13 lab=SNB}
-C {lab_pin.sym} -180 270 0 1 {name=l14 lab=IT3}
-C {lab_pin.sym} -180 300 0 1 {name=l15 lab=IT3}
-C {lab_pin.sym} -180 330 0 1 {name=l16 lab=sumX}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MB2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 300 0 0 {name=l17 lab=TAP}
-C {lab_pin.sym} 220 270 0 1 {name=l18 lab=IT4}
-C {lab_pin.sym} 220 300 0 1 {name=l19 lab=IT4}
-C {lab_pin.sym} 220 330 0 1 {name=l20 lab=sumY}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=RDB1 w=0.5e-6 l=903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 0 {name=l21 lab=IT3}
-C {lab_pin.sym} 0 230 0 0 {name=l22 lab=degenB}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RDB2 w=0.5e-6 l=903e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l23 lab=degenB}
-C {lab_pin.sym} 0 330 0 0 {name=l24 lab=IT4}
-T {summing mirror: both sense sides into sumX, both TAP sides into sumY} -200 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 600 0 0 {name=MN1 l=8u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {w/l 2.25: VGS from 0.17 V (ff_hot) to 0.32 V (ss_cold), above 4 kT/q so the mirror stays saturated and below the inputs' drain limit; l 8u for output resistance} -160 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} -220 600 0 0 {name=l25 lab=sumX}
-C {lab_pin.sym} -180 570 0 1 {name=l26 lab=sumX}
-C {lab_pin.sym} -180 630 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} -180 600 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MN2 l=8u w=18u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {matched to MN1} 240 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 180 600 0 0 {name=l29 lab=sumX}
-C {lab_pin.sym} 220 570 0 1 {name=l30 lab=sumY}
-C {lab_pin.sym} 220 630 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 220 600 0 1 {name=l32 lab=VSS}
-T {second stage and Miller integrating capacitor} 600 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MLOAD l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirrors the replica, so VTH is left alone until the tails run} 840 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 0 0 0 {name=l33 lab=loadReference}
-C {lab_pin.sym} 820 -30 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 820 0 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 820 30 0 1 {name=l36 lab=VTH}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MGAIN l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one MN1 finger at its current from MLOAD, so sumY sits at sumX} 840 240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 200 0 0 {name=l37 lab=sumY}
-C {lab_pin.sym} 820 170 0 1 {name=l38 lab=VTH}
-C {lab_pin.sym} 820 230 0 1 {name=l39 lab=limit}
-C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MLIMIT l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {16 NBIAS units: 4 uA, above the standing 1.07 uA plus the Miller current of the sawtooth, yet small enough for the clamp to win} 840 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 400 0 0 {name=l41 lab=NBIAS}
-C {lab_pin.sym} 820 370 0 1 {name=l42 lab=limit}
-C {lab_pin.sym} 820 430 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 820 400 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 100 0 0 {name=CINT1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {C_INT 2 pF as two 1 pF units; G_M is 3.7 uS, so tau = 2 C_INT/G_M is 1.1 us and 10 us of settling is 9 tau} 1120 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 70 0 0 {name=l45 lab=sumY}
-C {lab_pin.sym} 1100 130 0 0 {name=l46 lab=VTH}
-C {sg13g2_pr/cap_cmim.sym} 1300 100 0 0 {name=CINT2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 70 0 0 {name=l47 lab=sumY}
-C {lab_pin.sym} 1300 130 0 0 {name=l48 lab=VTH}
-T {VTH clamp near 0.1 V} 600 560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=MCB l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one PBIAS unit} 840 660 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 700 0 0 {name=l49 lab=PBIAS}
-C {lab_pin.sym} 820 670 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 820 700 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 820 730 0 1 {name=l52 lab=clampGate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MCD l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {narrow diode, sets the clamp about 0.1 V below its own VGS} 840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 900 0 0 {name=l53 lab=clampGate}
-C {lab_pin.sym} 820 870 0 1 {name=l54 lab=clampGate}
-C {lab_pin.sym} 820 930 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 820 900 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MCLAMP l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wide follower, off by some 150 mV in normal operation} 1140 840 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1080 800 0 0 {name=l57 lab=clampGate}
-C {lab_pin.sym} 1120 770 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 1120 830 0 1 {name=l59 lab=VTH}
-C {lab_pin.sym} 1120 800 0 1 {name=l60 lab=VSS}
-T {for four change-overs: VTH held at PRESET and the summing mirror shorted, so the loop starts balanced} 1500 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MPN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {preset switch, no DC current from the resistor tap} 1640 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1580 0 0 0 {name=l61 lab=presetOn}
-C {lab_pin.sym} 1620 -30 0 1 {name=l62 lab=VTH}
-C {lab_pin.sym} 1620 30 0 1 {name=l63 lab=PRESET}
-C {lab_pin.sym} 1620 0 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 0 0 0 {name=l65 lab=started}
-C {lab_pin.sym} 1820 -30 0 1 {name=l66 lab=PRESET}
-C {lab_pin.sym} 1820 30 0 1 {name=l67 lab=VTH}
-C {lab_pin.sym} 1820 0 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MSHORT l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 200 0 0 {name=l69 lab=presetOn}
-C {lab_pin.sym} 1620 170 0 1 {name=l70 lab=sumY}
-C {lab_pin.sym} 1620 230 0 1 {name=l71 lab=sumX}
-C {lab_pin.sym} 1620 200 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MCR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 200 0 0 {name=l73 lab=enB}
-C {lab_pin.sym} 1820 170 0 1 {name=l74 lab=clampGate}
-C {lab_pin.sym} 1820 230 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1820 200 0 1 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MEP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {EN inverter} 1640 360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1580 400 0 0 {name=l77 lab=EN}
-C {lab_pin.sym} 1620 370 0 1 {name=l78 lab=VDD}
-C {lab_pin.sym} 1620 430 0 1 {name=l79 lab=enB}
-C {lab_pin.sym} 1620 400 0 1 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=MEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 500 0 0 {name=l81 lab=EN}
-C {lab_pin.sym} 1620 470 0 1 {name=l82 lab=enB}
-C {lab_pin.sym} 1620 530 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1620 500 0 1 {name=l84 lab=VSS}
-T {second-stage bias, a replica of one summing-mirror finger} 600 -440 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=MREPLICA l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {one MN1 finger, 1.07 uA, its source on a copy of MLIMIT as MGAIN's is} 840 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 -200 0 0 {name=l85 lab=sumX}
-C {lab_pin.sym} 820 -230 0 1 {name=l86 lab=loadReference}
-C {lab_pin.sym} 820 -170 0 1 {name=l87 lab=replicaLimit}
-C {lab_pin.sym} 820 -200 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -350 0 0 {name=MLOADDIODE l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matched to MLOAD} 840 -390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 780 -350 0 0 {name=l89 lab=loadReference}
-C {lab_pin.sym} 820 -380 0 1 {name=l90 lab=VDD}
-C {lab_pin.sym} 820 -350 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 820 -320 0 1 {name=l92 lab=loadReference}
-T {mirror short, sumY held at the operating point} 1640 240 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 300 0 0 {name=xstarted VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {set on the fourth SENSEB edge, cleared while EN is low, so the bias and I_C have settled} 2020 360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2010 280 0 0 {name=l93 lab=countTwoB}
-C {lab_pin.sym} 2010 300 0 0 {name=l94 lab=VDD}
-C {lab_pin.sym} 2010 320 0 0 {name=l95 lab=EN}
-C {lab_pin.sym} 2190 280 0 1 {name=l96 lab=started}
-C {lab_pin.sym} 2190 300 0 1 {name=l97 lab=presetOn}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 500 0 0 {name=xcountOne VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {ripple counter of SENSEB edges} 2020 560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2010 480 0 0 {name=l98 lab=countClock}
-C {lab_pin.sym} 2010 500 0 0 {name=l99 lab=countOneB}
-C {lab_pin.sym} 2010 520 0 0 {name=l100 lab=EN}
-C {lab_pin.sym} 2190 480 0 1 {name=l101 lab=countOne}
-C {lab_pin.sym} 2190 500 0 1 {name=l102 lab=countOneB}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2100 700 0 0 {name=xcountTwo VDD=VDD VSS=VSS prefix=sg13g2_ }
-C {lab_pin.sym} 2010 680 0 0 {name=l103 lab=countOneB}
-C {lab_pin.sym} 2010 700 0 0 {name=l104 lab=countTwoB}
-C {lab_pin.sym} 2010 720 0 0 {name=l105 lab=EN}
-C {lab_pin.sym} 2190 680 0 1 {name=l106 lab=countTwo}
-C {lab_pin.sym} 2190 700 0 1 {name=l107 lab=countTwoB}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 2100 900 0 0 {name=xcountGate VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {counter clock stops once the preset is released, so the flops are quiet in steady state} 2020 960 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2040 880 0 0 {name=l200 lab=SENSEB}
-C {lab_pin.sym} 2040 920 0 0 {name=l201 lab=presetOn}
-C {lab_pin.sym} 2160 900 0 1 {name=l202 lab=countClock}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MLIMITR l=2u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {copy of MLIMIT under the replica, so both second-stage sources sit at the same voltage} 1040 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 980 -200 0 0 {name=l203 lab=NBIAS}
-C {lab_pin.sym} 1020 -230 0 1 {name=l204 lab=replicaLimit}
-C {lab_pin.sym} 1020 -170 0 1 {name=l205 lab=VSS}
-C {lab_pin.sym} 1020 -200 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} -180 30 0 1 {name=l4 lab=drainA1}
+T {narrow pair for little source capacitance at the TAP-side step, 1 um long so its VSG keeps the drains saturated with both gates at VSS} -160 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPA2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 0 0 0 {name=l5 lab=gateA2}
+C {lab_pin.sym} 120 -30 0 1 {name=l6 lab=IT2}
+C {lab_pin.sym} 120 0 0 1 {name=l7 lab=IT2}
+C {lab_pin.sym} 120 30 0 1 {name=l8 lab=drainA2}
+C {sg13g2_pr/rppd.sym} -50 -150 0 0 {name=RDA1 w=0.5e-6 l=708e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -50 -180 0 0 {name=l9 lab=IT1}
+C {lab_pin.sym} -50 -120 0 0 {name=l10 lab=degenA}
+C {sg13g2_pr/rppd.sym} -50 -50 0 0 {name=RDA2 w=0.5e-6 l=708e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -50 -80 0 0 {name=l11 lab=degenA}
+C {lab_pin.sym} -50 -20 0 0 {name=l12 lab=IT2}
+T {2 x 360 kohm: I_T R_DEG is 3.2 V_TAP at code 64, 2.5 V_TAP at code 127} -20 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 200 0 0 {name=MNA1 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MKA1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 100 0 0 {name=lMKA1g lab=cascodeBias}
+C {lab_pin.sym} -180 70 0 1 {name=lMKA1d lab=drainA1}
+C {lab_pin.sym} -180 100 0 1 {name=lMKA1b lab=VSS}
+C {lab_pin.sym} -180 130 0 1 {name=lMKA1s lab=footA1}
+C {lab_pin.sym} -220 200 0 0 {name=l13 lab=mirrorA}
+C {lab_pin.sym} -180 170 0 1 {name=l14 lab=footA1}
+C {lab_pin.sym} -180 200 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} -180 230 0 1 {name=l16 lab=VSS}
+T {mirror: the diode stays near 0.2 V at ff 125 C so the idle pair keeps its VSD, with 60 to 100 mV across each cascode. Wide cascodes keep their own VGS low} -160 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MNA2 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=MKA2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 100 0 0 {name=lMKA2g lab=cascodeBias}
+C {lab_pin.sym} 120 70 0 1 {name=lMKA2d lab=drainA2}
+C {lab_pin.sym} 120 100 0 1 {name=lMKA2b lab=VSS}
+C {lab_pin.sym} 120 130 0 1 {name=lMKA2s lab=footA2}
+C {lab_pin.sym} 80 200 0 0 {name=l17 lab=mirrorA}
+C {lab_pin.sym} 120 170 0 1 {name=l18 lab=footA2}
+C {lab_pin.sym} 120 200 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 120 230 0 1 {name=l20 lab=VSS}
+T {chopper} 300 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MCA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 0 0 0 {name=l21 lab=CHOPAN}
+C {lab_pin.sym} 420 -30 0 1 {name=l22 lab=SNA}
+C {lab_pin.sym} 420 0 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 420 30 0 1 {name=l24 lab=gateA1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 0 0 0 {name=l25 lab=CHOPAN}
+C {lab_pin.sym} 620 -30 0 1 {name=l26 lab=tapA}
+C {lab_pin.sym} 620 0 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 620 30 0 1 {name=l28 lab=gateA2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MCA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 0 0 0 {name=l29 lab=CHOPA}
+C {lab_pin.sym} 820 -30 0 1 {name=l30 lab=SNA}
+C {lab_pin.sym} 820 0 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 820 30 0 1 {name=l32 lab=gateA2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MCA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 0 0 0 {name=l33 lab=CHOPA}
+C {lab_pin.sym} 1020 -30 0 1 {name=l34 lab=tapA}
+C {lab_pin.sym} 1020 0 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1020 30 0 1 {name=l36 lab=gateA1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MCA5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 250 0 0 {name=l37 lab=CHOPAN}
+C {lab_pin.sym} 420 220 0 1 {name=l38 lab=mirrorA}
+C {lab_pin.sym} 420 250 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 420 280 0 1 {name=l40 lab=drainA1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 250 0 0 {name=MCA6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 250 0 0 {name=l41 lab=CHOPAN}
+C {lab_pin.sym} 620 220 0 1 {name=l42 lab=sum}
+C {lab_pin.sym} 620 250 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 620 280 0 1 {name=l44 lab=drainA2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=MCA7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 250 0 0 {name=l45 lab=CHOPA}
+C {lab_pin.sym} 820 220 0 1 {name=l46 lab=mirrorA}
+C {lab_pin.sym} 820 250 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 820 280 0 1 {name=l48 lab=drainA2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 250 0 0 {name=MCA8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 250 0 0 {name=l49 lab=CHOPA}
+C {lab_pin.sym} 1020 220 0 1 {name=l50 lab=sum}
+C {lab_pin.sym} 1020 250 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1020 280 0 1 {name=l52 lab=drainA1}
+T {TAP gate: TAP in its own half, VSS in the idle half} 1200 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MTA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 0 0 0 {name=l53 lab=SENSEA}
+C {lab_pin.sym} 1320 -30 0 1 {name=l54 lab=TAP}
+C {lab_pin.sym} 1320 0 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1320 30 0 1 {name=l56 lab=tapA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MTA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 0 0 0 {name=l57 lab=PULLA}
+C {lab_pin.sym} 1520 -30 0 1 {name=l58 lab=tapA}
+C {lab_pin.sym} 1520 0 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1520 30 0 1 {name=l60 lab=VSS}
+T {transconductor B} -400 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 900 0 0 {name=MPB1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 900 0 0 {name=l61 lab=gateB1}
+C {lab_pin.sym} -180 870 0 1 {name=l62 lab=IT3}
+C {lab_pin.sym} -180 900 0 1 {name=l63 lab=IT3}
+C {lab_pin.sym} -180 930 0 1 {name=l64 lab=drainB1}
+T {narrow pair for little source capacitance at the TAP-side step, 1 um long so its VSG keeps the drains saturated with both gates at VSS} -160 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=MPB2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 900 0 0 {name=l65 lab=gateB2}
+C {lab_pin.sym} 120 870 0 1 {name=l66 lab=IT4}
+C {lab_pin.sym} 120 900 0 1 {name=l67 lab=IT4}
+C {lab_pin.sym} 120 930 0 1 {name=l68 lab=drainB2}
+C {sg13g2_pr/rppd.sym} -50 750 0 0 {name=RDB1 w=0.5e-6 l=708e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -50 720 0 0 {name=l69 lab=IT3}
+C {lab_pin.sym} -50 780 0 0 {name=l70 lab=degenB}
+C {sg13g2_pr/rppd.sym} -50 850 0 0 {name=RDB2 w=0.5e-6 l=708e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -50 820 0 0 {name=l71 lab=degenB}
+C {lab_pin.sym} -50 880 0 0 {name=l72 lab=IT4}
+T {2 x 360 kohm: I_T R_DEG is 3.2 V_TAP at code 64, 2.5 V_TAP at code 127} -20 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1100 0 0 {name=MNB1 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1000 0 0 {name=MKB1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 1000 0 0 {name=lMKB1g lab=cascodeBias}
+C {lab_pin.sym} -180 970 0 1 {name=lMKB1d lab=drainB1}
+C {lab_pin.sym} -180 1000 0 1 {name=lMKB1b lab=VSS}
+C {lab_pin.sym} -180 1030 0 1 {name=lMKB1s lab=footB1}
+C {lab_pin.sym} -220 1100 0 0 {name=l73 lab=mirrorB}
+C {lab_pin.sym} -180 1070 0 1 {name=l74 lab=footB1}
+C {lab_pin.sym} -180 1100 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} -180 1130 0 1 {name=l76 lab=VSS}
+T {mirror: the diode stays near 0.2 V at ff 125 C so the idle pair keeps its VSD, with 60 to 100 mV across each cascode. Wide cascodes keep their own VGS low} -160 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1100 0 0 {name=MNB2 l=4u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1000 0 0 {name=MKB2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 1000 0 0 {name=lMKB2g lab=cascodeBias}
+C {lab_pin.sym} 120 970 0 1 {name=lMKB2d lab=drainB2}
+C {lab_pin.sym} 120 1000 0 1 {name=lMKB2b lab=VSS}
+C {lab_pin.sym} 120 1030 0 1 {name=lMKB2s lab=footB2}
+C {lab_pin.sym} 80 1100 0 0 {name=l77 lab=mirrorB}
+C {lab_pin.sym} 120 1070 0 1 {name=l78 lab=footB2}
+C {lab_pin.sym} 120 1100 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 120 1130 0 1 {name=l80 lab=VSS}
+T {chopper} 300 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MCB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 900 0 0 {name=l81 lab=CHOPBN}
+C {lab_pin.sym} 420 870 0 1 {name=l82 lab=SNB}
+C {lab_pin.sym} 420 900 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 420 930 0 1 {name=l84 lab=gateB1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MCB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 900 0 0 {name=l85 lab=CHOPBN}
+C {lab_pin.sym} 620 870 0 1 {name=l86 lab=tapB}
+C {lab_pin.sym} 620 900 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 620 930 0 1 {name=l88 lab=gateB2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MCB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 900 0 0 {name=l89 lab=CHOPB}
+C {lab_pin.sym} 820 870 0 1 {name=l90 lab=SNB}
+C {lab_pin.sym} 820 900 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 820 930 0 1 {name=l92 lab=gateB2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MCB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 900 0 0 {name=l93 lab=CHOPB}
+C {lab_pin.sym} 1020 870 0 1 {name=l94 lab=tapB}
+C {lab_pin.sym} 1020 900 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1020 930 0 1 {name=l96 lab=gateB1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1150 0 0 {name=MCB5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1150 0 0 {name=l97 lab=CHOPBN}
+C {lab_pin.sym} 420 1120 0 1 {name=l98 lab=mirrorB}
+C {lab_pin.sym} 420 1150 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 420 1180 0 1 {name=l100 lab=drainB1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1150 0 0 {name=MCB6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1150 0 0 {name=l101 lab=CHOPBN}
+C {lab_pin.sym} 620 1120 0 1 {name=l102 lab=sum}
+C {lab_pin.sym} 620 1150 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 620 1180 0 1 {name=l104 lab=drainB2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1150 0 0 {name=MCB7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1150 0 0 {name=l105 lab=CHOPB}
+C {lab_pin.sym} 820 1120 0 1 {name=l106 lab=mirrorB}
+C {lab_pin.sym} 820 1150 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 820 1180 0 1 {name=l108 lab=drainB2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1150 0 0 {name=MCB8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1150 0 0 {name=l109 lab=CHOPB}
+C {lab_pin.sym} 1020 1120 0 1 {name=l110 lab=sum}
+C {lab_pin.sym} 1020 1150 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1020 1180 0 1 {name=l112 lab=drainB1}
+T {TAP gate: TAP in its own half, VSS in the idle half} 1200 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 900 0 0 {name=MTB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 900 0 0 {name=l113 lab=SENSEB}
+C {lab_pin.sym} 1320 870 0 1 {name=l114 lab=TAP}
+C {lab_pin.sym} 1320 900 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 1320 930 0 1 {name=l116 lab=tapB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MTB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 900 0 0 {name=l117 lab=PULLB}
+C {lab_pin.sym} 1520 870 0 1 {name=l118 lab=tapB}
+C {lab_pin.sym} 1520 900 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1520 930 0 1 {name=l120 lab=VSS}
+T {second stage} 2000 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -50 0 0 {name=MLOAD l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -50 0 0 {name=l133 lab=PBIAS}
+C {lab_pin.sym} 2420 -80 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 2420 -50 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 2420 -20 0 1 {name=l136 lab=VTH}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=MGAIN l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 150 0 0 {name=l137 lab=sum}
+C {lab_pin.sym} 2420 120 0 1 {name=l138 lab=VTH}
+C {lab_pin.sym} 2420 150 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 2420 180 0 1 {name=l140 lab=limit}
+T {a tail copy, so the load current follows I_R} 2440 -100 0 0 0.2 0.2 {}
+T {1.8 times a mirror bottom device: sum sits about 20 mV under the idle diode at the mean and near it at each toggle, where the other pair drives its full current} 2440 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 350 0 0 {name=MLIMIT l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 350 0 0 {name=l141 lab=NBIAS}
+C {lab_pin.sym} 2420 320 0 1 {name=l142 lab=limit}
+C {lab_pin.sym} 2420 350 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 2420 380 0 1 {name=l144 lab=VSS}
+T {eight NBIAS units, about 2 uA: caps the pull-down so the clamp can win} 2440 300 0 0 0.2 0.2 {}
+T {integrating capacitor, 2 pF low range, 0.25 pF high range} 2800 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2900 0 0 0 {name=CINT model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -30 0 0 {name=l145 lab=sum}
+C {lab_pin.sym} 2900 30 0 0 {name=l146 lab=VTH}
+C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=CINTLOW model=cap_cmim w=34.1e-6 l=34.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 -30 0 0 {name=l147 lab=switched}
+C {lab_pin.sym} 3100 30 0 0 {name=l148 lab=VTH}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 250 0 0 {name=MRANGE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3080 250 0 0 {name=l149 lab=RANGEON}
+C {lab_pin.sym} 3120 220 0 1 {name=l150 lab=switched}
+C {lab_pin.sym} 3120 250 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 3120 280 0 1 {name=l152 lab=sum}
+T {static, RANGE changes only while EN is low} 3140 200 0 0 0.2 0.2 {}
+T {clamp, VTH kept above 0.1 V} 2000 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 750 0 0 {name=MCLAMPBIAS l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 750 0 0 {name=l153 lab=PBIAS}
+C {lab_pin.sym} 2020 720 0 1 {name=l154 lab=VDD}
+C {lab_pin.sym} 2020 750 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} 2020 780 0 1 {name=l156 lab=clampGate}
+T {about 50 nA} 2040 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 950 0 0 {name=MCLAMPDIODE l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 950 0 0 {name=l157 lab=clampGate}
+C {lab_pin.sym} 2020 920 0 1 {name=l158 lab=clampGate}
+C {lab_pin.sym} 2020 950 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 2020 980 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 850 0 0 {name=MCLAMP l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 850 0 0 {name=l161 lab=clampGate}
+C {lab_pin.sym} 2420 820 0 1 {name=l162 lab=VDD}
+C {lab_pin.sym} 2420 850 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 2420 880 0 1 {name=l164 lab=VTH}
+T {200 times the diode's W/L: conducts from about 0.18 V down} 2440 800 0 0 0.2 0.2 {}
+T {preset: set-reset cell released by the first SENSEB rise after EN} 3800 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -50 0 0 {name=MENP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3780 -50 0 0 {name=l165 lab=EN}
+C {lab_pin.sym} 3820 -80 0 1 {name=l166 lab=VDD}
+C {lab_pin.sym} 3820 -50 0 1 {name=l167 lab=VDD}
+C {lab_pin.sym} 3820 -20 0 1 {name=l168 lab=enableBar}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 150 0 0 {name=MENN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3780 150 0 0 {name=l169 lab=EN}
+C {lab_pin.sym} 3820 120 0 1 {name=l170 lab=enableBar}
+C {lab_pin.sym} 3820 150 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 3820 180 0 1 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 -50 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4080 -50 0 0 {name=l173 lab=enableBar}
+C {lab_pin.sym} 4120 -80 0 1 {name=l174 lab=VDD}
+C {lab_pin.sym} 4120 -50 0 1 {name=l175 lab=VDD}
+C {lab_pin.sym} 4120 -20 0 1 {name=l176 lab=releasedStack}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 150 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4080 150 0 0 {name=l177 lab=presetOn}
+C {lab_pin.sym} 4120 120 0 1 {name=l178 lab=releasedStack}
+C {lab_pin.sym} 4120 150 0 1 {name=l179 lab=VDD}
+C {lab_pin.sym} 4120 180 0 1 {name=l180 lab=released}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 350 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4080 350 0 0 {name=l181 lab=enableBar}
+C {lab_pin.sym} 4120 320 0 1 {name=l182 lab=released}
+C {lab_pin.sym} 4120 350 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 4120 380 0 1 {name=l184 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 550 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4080 550 0 0 {name=l185 lab=presetOn}
+C {lab_pin.sym} 4120 520 0 1 {name=l186 lab=released}
+C {lab_pin.sym} 4120 550 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 4120 580 0 1 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 -50 0 0 {name=MS1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 -50 0 0 {name=l189 lab=SENSEB}
+C {lab_pin.sym} 4420 -80 0 1 {name=l190 lab=VDD}
+C {lab_pin.sym} 4420 -50 0 1 {name=l191 lab=VDD}
+C {lab_pin.sym} 4420 -20 0 1 {name=l192 lab=presetStack}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 150 0 0 {name=MS2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4380 150 0 0 {name=l193 lab=released}
+C {lab_pin.sym} 4420 120 0 1 {name=l194 lab=presetStack}
+C {lab_pin.sym} 4420 150 0 1 {name=l195 lab=VDD}
+C {lab_pin.sym} 4420 180 0 1 {name=l196 lab=presetOn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 350 0 0 {name=MS3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 350 0 0 {name=l197 lab=SENSEB}
+C {lab_pin.sym} 4420 320 0 1 {name=l198 lab=presetOn}
+C {lab_pin.sym} 4420 350 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 4420 380 0 1 {name=l200 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 550 0 0 {name=MS4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 550 0 0 {name=l201 lab=released}
+C {lab_pin.sym} 4420 520 0 1 {name=l202 lab=presetOn}
+C {lab_pin.sym} 4420 550 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 4420 580 0 1 {name=l204 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 -50 0 0 {name=MPRESETN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4680 -50 0 0 {name=l205 lab=presetOn}
+C {lab_pin.sym} 4720 -80 0 1 {name=l206 lab=VTH}
+C {lab_pin.sym} 4720 -50 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 4720 -20 0 1 {name=l208 lab=PRESET}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 150 0 0 {name=MPRESETP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4680 150 0 0 {name=l209 lab=released}
+C {lab_pin.sym} 4720 120 0 1 {name=l210 lab=PRESET}
+C {lab_pin.sym} 4720 150 0 1 {name=l211 lab=VDD}
+C {lab_pin.sym} 4720 180 0 1 {name=l212 lab=VTH}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 350 0 0 {name=MBALANCE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4680 350 0 0 {name=l213 lab=presetOn}
+C {lab_pin.sym} 4720 320 0 1 {name=l214 lab=sum}
+C {lab_pin.sym} 4720 350 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 4720 380 0 1 {name=l216 lab=mirrorA}
+T {summing node held at the diode voltage during the preset, so the loop starts balanced} 4740 300 0 0 0.2 0.2 {}
+T {cascode bias} 1650 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -50 0 0 {name=MCASCP l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -50 0 0 {name=l300 lab=PBIAS}
+C {lab_pin.sym} 1720 -80 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} 1720 -50 0 1 {name=l302 lab=VDD}
+C {lab_pin.sym} 1720 -20 0 1 {name=l303 lab=cascodeBias}
+T {about 0.2 uA} 1740 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MCASCK l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 150 0 0 {name=l304 lab=cascodeBias}
+C {lab_pin.sym} 1720 120 0 1 {name=l305 lab=cascodeBias}
+C {lab_pin.sym} 1720 150 0 1 {name=l306 lab=VSS}
+C {lab_pin.sym} 1720 180 0 1 {name=l307 lab=cascodeMid}
+T {13 times below the cascodes' current density: each foot sits 60 to 100 mV under the diode at every corner} 1740 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 350 0 0 {name=MCASCN l=4u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 350 0 0 {name=l308 lab=cascodeMid}
+C {lab_pin.sym} 1720 320 0 1 {name=l309 lab=cascodeMid}
+C {lab_pin.sym} 1720 350 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 1720 380 0 1 {name=l311 lab=VSS}
+T {a mirror bottom device at its own current density: cascodeMid follows the diode} 1740 300 0 0 0.2 0.2 {}

@@ -103,27 +103,23 @@ C {lab_pin.sym} 1120 -190 0 1 {name=l53 lab=mirrordrain}
 C {lab_pin.sym} 1080 -160 0 0 {name=l54 lab=cascode}
 C {lab_pin.sym} 1120 -130 0 1 {name=l55 lab=ICH}
 C {lab_pin.sym} 1120 -160 0 1 {name=l56 lab=VDD}
-T {integrator tails, two units each (I_R/2)} 780 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 140 0 0 {name=MIT1 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit} 840 90 0 0 0.2 0.2 {}
+T {integrator tails, each 9/32 of the pass device (0.9 uA)} 780 40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 140 0 0 {name=MIT1 l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 110 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 820 140 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 780 140 0 0 {name=l59 lab=drive}
 C {lab_pin.sym} 820 170 0 1 {name=l60 lab=IT1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=MIT2 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit} 1040 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=MIT2 l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 110 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1020 140 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 980 140 0 0 {name=l63 lab=drive}
 C {lab_pin.sym} 1020 170 0 1 {name=l64 lab=IT2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 140 0 0 {name=MIT3 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit} 1240 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 140 0 0 {name=MIT3 l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 110 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1220 140 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 1180 140 0 0 {name=l67 lab=drive}
 C {lab_pin.sym} 1220 170 0 1 {name=l68 lab=IT3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 140 0 0 {name=MIT4 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {one unit} 1440 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 140 0 0 {name=MIT4 l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 110 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1420 140 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1380 140 0 0 {name=l71 lab=drive}

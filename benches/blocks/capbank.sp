@@ -12,16 +12,17 @@ vsteerd steerd 0 pulse(0 {vdd} {t0+half-dead} {edge} {edge} {dead-edge} {half})
 vsteerb steerb 0 pulse(0 {vdd} {t0+half} {edge} {edge} {half-dead-edge} {period})
 vsensea sensea 0 pulse(0 {vdd} {t0} {edge} {edge} {half-edge} {period})
 vsenseb senseb 0 pulse(0 {vdd} {t0+half} {edge} {edge} {half-edge} {period})
-vpulla pulla 0 pulse({vdd} 0 {t0-0.1n} {edge} {edge} {half-edge+0.2n} {period})
-vpullb pullb 0 pulse({vdd} 0 {t0+half-0.1n} {edge} {edge} {half-edge+0.2n} {period})
 vreseta reseta 0 pulse(0 {vdd} {t0+half+0.5n} {edge} {edge} {half-dead-edge-0.5n} {period})
 vresetb resetb 0 pulse({vdd} 0 {t0-dead} {edge} {edge} {half+dead-edge} {period})
 
-xbank vdd 0 range ich steera steerd steerb sensea senseb pulla pullb reseta resetb sna snb capbank
+xbank vdd 0 range ich steera steerd steerb sensea senseb pulla pullb reseta resetb sna snb rangeon capbank
 
-* comparator and transconductor gates on each sense node
+* comparator and transconductor gates on each sense node, integrator switches on the pull lines
 csna sna 0 8f
 csnb snb 0 8f
+cpulla pulla 0 3f
+cpullb pullb 0 3f
+crangeon rangeon 0 5f
 
 .option method=gear reltol=1e-4
 .control

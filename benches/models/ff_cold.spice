@@ -2,6 +2,5 @@
 .lib cornerMOSlv.lib mos_ff
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
-.include sg13g2_stdcell.spice
 .temp -40
 .param vdd=1.32 vref=0.6

@@ -2,6 +2,5 @@
 .lib cornerMOSlv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
-.include sg13g2_stdcell.spice
 .temp 125
 .param vdd=1.08 vref=0.6

@@ -2,6 +2,5 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
 .temp 27
 .param vdd=1.2 vref=0.6

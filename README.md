@@ -5,17 +5,20 @@ gives 1 MHz or 8 MHz, chosen by RANGE, from a 1.08 V to 1.32 V core supply and a
 A 7-bit code on TRIM[6:0], found once at 27 C on the 1 MHz range, serves both ranges.
 
 The period is set by a resistor and a capacitor alone. A V-I converter forces VREF across a
-resistor string whose lower part R_T is trimmed, and mirrors the string current into two
-capacitor banks that are charged in turn. Each bank's sense node reaches its own comparator and
-one of two transconductors of an integrating amplifier, which compares the sense nodes with the
-tap voltage across R_T and moves the comparators' common threshold VTH until the mean of the
-sawtooth equals twice the tap voltage. The half period is then 4 R_T C, whatever the comparator
-delay, offset and dead time are.
+resistor string whose lower part R_T (62.5 kOhm at code 64) is trimmed, and mirrors the string
+current I_R into two capacitor banks that are charged in turn. Each bank's sense node reaches its
+own comparator and one of two chopped transconductors of an integrating amplifier. During its own
+half each transconductor compares its sense node with the tap voltage V_TAP (0.2 V) across R_T,
+and during the other half both of its gates sit at VSS. The amplifier moves the comparators'
+common threshold VTH until each ramp's mean over its own half equals V_TAP, so the ramp peaks at
+2 V_TAP and f = 1/(4 R_T C), whatever the comparator delay, offset and dead time are. Each
+transconductor's chopper toggles on the other bank's trip edge, so its offset changes sign once
+per period and cancels over every pair of periods.
 
 ```
  VREF --[iref: OTA, pass PMOS, cascoded 1:1 mirror]--> I_C, integrator tails
             |
-            VR (0.6 V) -- R_TOP --+-- TAP (0.1 V) -- R_T (TRIM[6:0]) -- VSS
+            VR (0.6 V) -- R_TOP --+-- TAP (0.2 V) -- R_T (TRIM[6:0]) -- VSS
                                   |
  I_C --[steer: A | dummy | B]     |
           |              |        |       each bank: 1 + 7 units by RANGE, own reset
@@ -43,6 +46,28 @@ delay, offset and dead time are.
 The top cell is `dilrelaxclock VDD VSS VREF EN RANGE TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2]
 TRIM[1] TRIM[0] CLK_OUT` in spice/dilrelaxclock.spice. It needs the seven leaf cells that `make`
 netlists into build/netlist/ and spice/core.spice.
+
+## Blocks
+
+Each leaf cell is an xschem schematic in xschem/ (comp, latch and rtrim are written by the script
+beside them), and core and the top cell are SPICE in spice/. Every cell has a transistor budget,
+because the CPU time of every transient follows the device count. `make count` prints the table
+below from the netlists; this copy is from its run on the netlists of the commit that adds it.
+
+| Cell | Function | Transistors | Budget |
+|---|---|---|---|
+| bias | beta multiplier with start-up, off while EN is low | 14 | 14 |
+| iref | V-I converter, I_R into the string, I_C and the integrator tails | 20 | 22 |
+| rtrim | R_TOP and the 7-bit trimmed R_T with its shorting switches | 21 (listed over) | 10 |
+| capbank | banks A and B, steering, sense and reset switches | 31 | 32 |
+| integ | chopped two-stage integrator, C_INT switched by RANGE, VTH preset cell, clamp | 55 | 60 |
+| comp | continuous-time comparator, two instances | 16 each | 18 each |
+| latch | SR latch, change-over sequence, chopping clock, EN reset, CLK_OUT buffer | 50 | 50 |
+| dilrelaxclock | whole circuit | 223 | 280 |
+
+No standard cell is used in the analog netlist. rtrim is over its budget because a higher code
+raises R_T, so each of the seven NMOS shorting switches is driven by the inverse of its bit; it
+stays in signoff/pending.
 
 ## Results
 
@@ -85,8 +110,10 @@ SIGNOFF PASS is signed off. Rows not met yet stand in signoff/pending with their
 
 | Command | What it does |
 |---|---|
-| `make run` | netlists every cell and simulates the whole oscillator at the typical corner, code 64, on both ranges, printing the two frequencies and the duty cycle |
+| `make run` | netlists every cell and simulates the whole oscillator at the typical corner, code 64, on both ranges, printing a line per step, the two frequencies, the alternation of successive periods and the duty cycle |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make count` | prints the transistors of every cell against its budget |
+| `make blocks` | runs every block bench at every corner, four at a time, into build/blocks/ |
 
 Block benches run one at a time, for example `make block BENCH=capbank CORNER=ss_cold`. The
 longer sweeps outside CI are described in doc/verification.rst.
