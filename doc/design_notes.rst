@@ -118,6 +118,22 @@ Chopped integrator without first-stage gain
    from a tail, and the pair was narrowed to take capacitance off its sources. The offsets at tt
    fell to a few millivolts; the corners are in the attempts below.
 
+A clock of unreset plates at ss_cold
+   In the first CI attempt of the chopped circuit (commit ef6e5f0) the high range at ss_cold
+   settled at 83.4 MHz instead of near 7 MHz (function bench), and the start-up record there ran
+   at a sixth of the usual speed per microsecond. At -40 C the V-I converter overshoots and
+   then undershoots for about a microsecond after EN, and the VTH preset, a tap of the string,
+   follows it down. The preset cell released at the first change-over while TAP was near 25 mV,
+   VTH went to the clamp at about 50 mV, and the clock reached a 12 ns period in which neither
+   plate is reset before its sense switch closes again. A comparator then trips at once, the
+   sense nodes' mean sits on TAP, and the loop is satisfied in that state. The clamp's diode went
+   from l 4 um to 16 um, which raises the clamp by about 25 mV to 85 mV over the corners (a
+   2 uA pull-down, DC runs of the clamp alone), and the same ss_cold run then overspeeds to a
+   32 ns period and recovers to 144 ns within 3 us (``DILRELAX_CORNER=ss_cold``, high range,
+   code 64, 3.9 us). The clamp still sits at 43 mV at ss_cold under the full pull-down, so the
+   state is escaped, not excluded. Holding the preset until the bias has settled is the fix
+   that the start-up work of the next step takes up.
+
 Sense B held off its pull-down in the jitter bench
    The jitter bench drove both sense nodes from one source through 5 kohm, which overrode bank
    B's pull-down, so transconductor B's gate sat at the sense level instead of VSS and sent

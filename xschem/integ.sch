@@ -250,11 +250,12 @@ C {lab_pin.sym} 2020 720 0 1 {name=l154 lab=VDD}
 C {lab_pin.sym} 2020 750 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 2020 780 0 1 {name=l156 lab=clampGate}
 T {about 50 nA} 2040 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 950 0 0 {name=MCLAMPDIODE l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 950 0 0 {name=MCLAMPDIODE l=16u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 950 0 0 {name=l157 lab=clampGate}
 C {lab_pin.sym} 2020 920 0 1 {name=l158 lab=clampGate}
 C {lab_pin.sym} 2020 950 0 1 {name=l159 lab=VSS}
 C {lab_pin.sym} 2020 980 0 1 {name=l160 lab=VSS}
+T {long, so the clamp sits near 0.1 V at every corner: a lower VTH lets a clock of unreset plates hold itself} 2040 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 850 0 0 {name=MCLAMP l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 850 0 0 {name=l161 lab=clampGate}
 C {lab_pin.sym} 2420 820 0 1 {name=l162 lab=VDD}
