@@ -25,7 +25,7 @@ SETTLE = {0: 0.2e-6 + 1e-6 + 5 * TAU[0], 1: 0.2e-6 + 1e-6 + 5 * TAU[1]}
 STEP = 10e-9
 # a 10 ns step in the smooth part of a period now and then took a Newton iterate to a NaN
 # (see benches/options.spice)
-MAX_STEP = 5e-9
+MAX_STEP = 2e-9
 
 EXTENSIONS = 4
 

@@ -134,6 +134,15 @@ A clock of unreset plates at ss_cold
    state is escaped, not excluded. Holding the preset until the bias has settled is the fix
    that the start-up work of the next step takes up.
 
+Stalls at ss_cold with the new cells
+   In the CI attempts of commits ef6e5f0 and 9be9d85 the low range at ss_cold stopped on
+   'timestep too small' naming the VREF node, in the function bench at 15.8 us and in the trim
+   bench at -40 C and 1.08 V. A 1 pF capacitor on VREF only moved the stall to 19.9 us. With the
+   maximum step at 3 ns or 2 ns the same function run finished (``DILRELAX_CORNER=ss_cold``, low
+   range, code 64, 18.8 us). The maximum step is now 2 ns, which costs 5.3 s of CPU per
+   microsecond on the low range and 24.7 s on the high range at tt, against 2.2 s and 11.7 s
+   with 5 ns.
+
 Sense B held off its pull-down in the jitter bench
    The jitter bench drove both sense nodes from one source through 5 kohm, which overrode bank
    B's pull-down, so transconductor B's gate sat at the sense level instead of VSS and sent

@@ -10,7 +10,7 @@ Simulator settings
 ------------------
 
 Every whole-oscillator transient includes benches/options.spice: gear integration, reltol 1e-3,
-``trtol=1``, ``chgtol=1e-15`` and ``rshunt=1e10``, with a maximum step of 5 ns. The design notes
+``trtol=1``, ``chgtol=1e-15`` and ``rshunt=1e10``, with a maximum step of 2 ns. The design notes
 give the reasons (a NaN from a transistor model at a large Newton step stops the run on
 'timestep too small'). A stall fails its run; nothing is rerun.
 

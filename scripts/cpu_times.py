@@ -8,7 +8,7 @@ PATTERN = re.compile(r"cpu time of the simulations: ([0-9.]+) s")
 RANGE = re.compile(r"range_high=([01])")
 # CPU seconds per simulated microsecond of the whole oscillator on each range, from the
 # calibration transients named in the verification notes
-COST_PER_US = {0: 2.2, 1: 11.7}
+COST_PER_US = {0: 5.3, 1: 24.7}
 
 
 def simulated_us(run):
