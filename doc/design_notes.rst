@@ -182,6 +182,12 @@ drift_low and drift_high
       In the CI run of commit 778b890 drift_low is worst at -3.93 % and drift_high at -4.96 %,
       both at ss_cold, 125 C and 1.32 V, against +-2.5 % and +-3.5 %. At -40 C the error moves by
       about 1.8 % between 1.08 V and 1.32 V, so the supply dependence is the next term to take on.
+   2. The chopped integrator with cascoded mirrors, C_INT switched by RANGE and V_TAP at 0.2 V
+      (this circuit). In the CI run of commit 2df366c drift_low is worst at -2.51 % and drift_high
+      at -5.92 %, both at ss_cold, 125 C and 1.32 V; at tt, 125 C and 1.32 V the high range reads
+      -4.32 %, and at ss_cold, -40 C and 1.08 V the high range holds a 12 ns clock after start-up.
+      The integ bench's offsets still move by several millivolts with temperature and supply
+      (attempts on finding 17 above), which is the largest term left.
 
 In-loop offset of the chopped integrator at the two rates (design review finding 17)
    The integ block bench holds VTH at 0.38 V with a servo on TAP and reads the offset as the mean

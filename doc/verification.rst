@@ -259,54 +259,67 @@ offsets of either sign are not run yet and stand on the pending list.
 Figures of the CI run
 ---------------------
 
-The run is ``bash .ci/run`` on a fresh clone of commit cee01d7 with an empty HOME, on 8 cores,
-made on 2026-12-25. The tables list the figures each bench printed in its run folder
+The run is ``bash .ci/run`` on a fresh clone of commit 2df366c with an empty HOME, on 8 cores,
+made on 2026-12-26. It took 38 min 13 s of wall time and ended 'SIGNOFF FAIL': the spec section
+passed 12 of 22 items in 2180 s, and loop_phase_margin read 0 deg at ss_cold, so the planted
+swap fault could not be judged. Both were then put on the pending list (commit 8309b20) with
+the reason in the design notes. The tables list the figures each bench printed in its run folder
 (build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that clone). Every figure comes from the
 schematic netlists.
 
-.. list-table:: Trim bench, error from the target (%)
+.. list-table:: Trim bench, error from the target (%) and offset_mv
    :header-rows: 1
 
    * - Process corner, condition
      - Code found at 27 C
      - Low range
      - High range
+     - offset_mv
    * - tt, 27 C, 1.2 V
-     - 61
-     - +0.17
-     - -0.51
+     - 67
+     - +0.13
+     - -0.02
+     - -2.46
    * - tt, -40 C, 1.08 V / 1.32 V
-     - 61
-     - +1.53 / -0.30
-     - +1.44 / +0.18
+     - 67
+     - +0.44 / +0.19
+     - +1.70 / +1.50
+     - -3.41 / -3.03
    * - tt, 125 C, 1.08 V / 1.32 V
-     - 61
-     - -0.29 / -2.10
-     - -2.36 / -3.87
+     - 67
+     - -0.19 / -1.46
+     - -2.45 / -4.32
+     - -1.86 / -0.18
    * - ss_cold, 27 C, 1.2 V
-     - 26
-     - +0.04
-     - +0.15
+     - 33
+     - -0.22
+     - -0.41
+     - -1.80
    * - ss_cold, -40 C, 1.08 V / 1.32 V
-     - 26
-     - +1.68 / -0.41
-     - +3.56 / +0.38
+     - 33
+     - +0.34 / +0.11
+     - +933 (clock of unreset plates) / +1.50
+     - -3.00 / -2.56
    * - ss_cold, 125 C, 1.08 V / 1.32 V
-     - 26
-     - -2.15 / -4.00
-     - -3.22 / -5.24
+     - 33
+     - -1.77 / -2.51
+     - -4.66 / -5.92
+     - +0.50 / +1.48
    * - ff_hot, 27 C, 1.2 V
-     - 107
-     - +0.22
-     - -1.31
+     - 113
+     - +0.14
+     - +0.19
+     - -3.93
    * - ff_hot, -40 C, 1.08 V / 1.32 V
-     - 107
-     - +1.30 / -0.41
-     - +0.24 / -1.08
+     - 113
+     - +0.12 / -0.40
+     - +1.34 / +0.77
+     - -4.25 / -3.63
    * - ff_hot, 125 C, 1.08 V / 1.32 V
-     - 107
-     - +1.41 / -1.01
-     - -3.02 / -4.86
+     - 113
+     - +1.13 / -1.50
+     - -1.62 / -5.22
+     - -5.39 / -1.64
 
 .. list-table:: Other benches
    :header-rows: 1
@@ -315,98 +328,126 @@ schematic netlists.
      - tt
      - ss_cold
      - ff_hot
-   * - function, duty (%)
-     - 49.99
-     - 49.96
-     - 50.01
+   * - function, duty (%); alternation of successive periods, worst range (%)
+     - 50.16; 0.0035
+     - 49.90; 3.78 (high range not settled)
+     - 50.15; 0.0034
+   * - function, f_high over f_low at code 64
+     - 7.991
+     - 7.560
+     - 7.790
    * - span, cover (%)
-     - 22.6; 15.5 to 25.7 over 10 of the 10 mismatch samples
-     - 14.8
-     - 6.5
+     - 21.3; 21.0 to 23.3 over the 10 mismatch samples
+     - 22.0
+     - 4.6
    * - startup, within 1 % of final, low and high range (us)
-     - 15.08, 17.74
-     - 16.23, 22.05
-     - 14.41, 15.41
+     - 15.97, 11.61
+     - 19.15, 13.43
+     - 13.78, 11.54
+   * - startup, shortest half period after EN over the final one, low and high range
+     - 0.156, 0.997
+     - 0.071, 0.196
+     - 0.768, 0.997
    * - pushing, low range (%/V, stretch)
-     - 7.06
-     - 7.11
-     - 8.07
-   * - error_loop, phase margin, worst of both ranges (deg)
-     - 72.3
-     - 71.4
-     - 70.4
+     - 1.88
+     - 0.57
+     - 4.95
+   * - error_loop, phase margin, low and high range (deg)
+     - 74.2, 69.7
+     - 72.5, none (VTH at 0.133 V)
+     - 74.0, 70.1
    * - iref_loop, phase margin (deg)
-     - 57.9
-     - 57.5
-     - 61.0
+     - 55.1
+     - 53.4
+     - 56.5
    * - jitter, estimate (% rms, stretch)
-     - 0.256
-     - 0.310
-     - 0.224
+     - 0.144
+     - 0.159
+     - 0.161
    * - supply, low and high range (uA)
-     - 18.73, 27.19
-     - 
-     - 
+     - 14.81, 21.94
+     -
+     -
 
-.. list-table:: CPU time per bench in that run
+The jitter estimate treats the chopped first stage as free of flicker noise below the chopping
+frequency (half the clock rate): there its input noise is taken at its density at the chopping
+frequency. The figure above is from that treatment.
+
+.. list-table:: CPU time per bench in that run, beside the estimate from its run lengths
    :header-rows: 1
 
    * - Bench
      - Runs
      - CPU time (s)
      - Longest run (s)
-     - Source
+     - Simulated us, low / high range
+     - Estimate (s)
    * - bias_start
      - 6
-     - 7
-     - 2
-     - wall time of the run folder
+     - 5
+     - 1
+     - decks
+     -
    * - error_loop
      - 3
-     - 3378
-     - 1170
-     - command's own report
+     - 409
+     - 154
+     - 70 / 13
+     - 699
    * - function
      - 3
-     - 2251
-     - 773
-     - command's own report
+     - 536
+     - 207
+     - 58 / 12
+     - 608
    * - iref_loop
      - 3
-     - 2
      - 1
-     - wall time of the run folder
+     - 0
+     - decks
+     -
    * - jitter
      - 3
-     - 50
-     - 19
-     - wall time of the run folder
+     - 31
+     - 13
+     - decks
+     -
    * - pushing
      - 3
-     - 661
-     - 246
-     - command's own report
+     - 327
+     - 120
+     - 113 / 0
+     - 597
    * - span
      - 13
-     - 17021
-     - 1534
-     - command's own report
+     - 3087
+     - 254
+     - 475 / 87
+     - 4662
    * - startup
      - 3
-     - 4078
-     - 1400
-     - command's own report
+     - 1578
+     - 552
+     - 156 / 102
+     - 3346
    * - supply
      - 1
-     - 711
-     - 711
-     - command's own report
+     - 119
+     - 119
+     - 19 / 4
+     - 196
    * - trim
      - 15
-     - 16610
-     - 1289
-     - command's own report
+     - 7518
+     - 991
+     - 1212 / 78
+     - 8364
 
-The whole run took 102m24.740s of wall time on 8 cores; signoff printed 'OPEN  spec         13 of 22 items passed, 5951 s' for the
-specification and 'PASS  faults       1 of 1 items passed, 185 s' for the fault, and the verdict 'SIGNOFF OPEN dilrelaxclock (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals'. That is far over the
-30-minute plan; the design notes give the reason (about 2.6 s of CPU per clock edge).
+The estimate is 5.3 s of CPU per simulated microsecond on the low range and 24.7 s on the high
+range, from one function transient of each range at tt and code 64 with the 2 ns maximum step
+(18.8 us and 3.9 us, 99 s and 97 s, run side by side while other runs shared the machine). The
+benches used 13,600 s against an estimate of 18,500 s. The difference was not analysed; the
+calibration runs shared the machine with other runs. Before the 2 ns step, the same
+transients cost 2.2 s and 11.7 s per microsecond (5 ns step), and the first CI attempt of the
+new circuit (commit ef6e5f0, stopped at 51 min) spent most of its time in one high-range
+start-up run at ss_cold that held a 12 ns clock (design notes).
