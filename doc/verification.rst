@@ -263,7 +263,9 @@ The run is ``bash .ci/run`` on a fresh clone of commit 2df366c with an empty HOM
 made on 2026-12-26. It took 38 min 13 s of wall time and ended 'SIGNOFF FAIL': the spec section
 passed 12 of 22 items in 2180 s, and loop_phase_margin read 0 deg at ss_cold, so the planted
 swap fault could not be judged. Both were then put on the pending list (commit 8309b20) with
-the reason in the design notes. The tables list the figures each bench printed in its run folder
+the reason in the design notes, and ``bash .ci/run`` on a fresh clone of commit 8309b20 then
+passed in 28 min 16 s with 'SIGNOFF OPEN' (spec 12 of 22 items passed, every other item on the
+pending list). The tables list the figures each bench printed in its run folder
 (build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that clone). Every figure comes from the
 schematic netlists.
 
