@@ -63,10 +63,43 @@ test: netlists pytest signoff
 clean:
 	rm -rf build
 
+# runs outside CI, a line per run as it ends; results go in the verification notes
+JOBS ?= 8
+SEEDS = 1 2 3 4 5 6 7 8 9 10
+.PHONY: mismatch-drift crossings startup-corners
+
+# trim at 27 C and 1.2 V, then the drift conditions, on fixed-seed mismatch samples at tt;
+# the span on the same seeds with bcs and wcs passives
+mismatch-drift: netlists
+	@mkdir -p build/mismatch
+	@for seed in $(SEEDS); do echo drift tt_mismatch $$seed; echo span tt_rbcs_mismatch $$seed; \
+	  echo span tt_rwcs_mismatch $$seed; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'name=$$0-$$1-$$2; DILRELAX_CORNER=$$1 DILRELAX_SEED=$$2 \
+	    DILRELAX_DIR=build/mismatch/$$name python3 -m benches.$$0 > build/mismatch/$$name.txt 2>&1; \
+	    echo "mismatch-drift: $$name exit $$?"'
+	@grep -H -E '^(code|cover_pct|error_[a-z0-9_]+_pct) = ' build/mismatch/*.txt
+
+# block benches at the crossings of the specification's ranges, then the drift conditions at the
+# two transistor and passive crossings
+CROSSINGS = ss_cold ff_hot_low ss_bcs_cold ff_wcs_hot
+crossings: netlists
+	@mkdir -p build/crossings
+	@(for corner in $(CROSSINGS); do for bench in $(CELLS); do echo block $$bench $$corner; done; done; \
+	  for corner in ss_bcs_cold ff_wcs_hot; do echo drift drift $$corner; done) | \
+	  xargs -P $(JOBS) -L 1 sh -c 'name=$$1-$$2; if [ $$0 = block ]; then \
+	    benches/run_block.sh benches/blocks/$$1.sp $$2 > build/crossings/$$name.txt 2>&1; else \
+	    DILRELAX_CORNER=$$2 DILRELAX_DIR=build/crossings/$$name python3 -m benches.drift \
+	    > build/crossings/$$name.txt 2>&1; fi; echo "crossings: $$name exit $$?"'
+
+# start-up with EN tied to VDD, from VTH at 0 V and at VDD, with and without comparator offsets
+STARTUP_CORNERS = tt ss_cold ff_hot ss_hot ff_cold
+startup-corners: netlists
+	@for corner in $(STARTUP_CORNERS); do echo "startup-corners: $$corner"; \
+	  $(MAKE) --no-print-directory startup-extra CORNER=$$corner || status=1; done; exit $${status:-0}
+
 # sensitivity runs outside the rows, one corner at a time: make deadtime CORNER=ss_cold
-VARIANTS = deadtime reset-delay startup-extra
+VARIANTS = deadtime reset-delay heat startup-extra
 .PHONY: $(VARIANTS)
 $(VARIANTS): netlists
 	@mkdir -p build/variants
-	DILRELAX_CORNER=$(CORNER) python3 -m benches.variants $@ > build/variants/$@-$(CORNER).txt; \
-	  status=$$?; cat build/variants/$@-$(CORNER).txt; exit $$status
+	DILRELAX_CORNER=$(CORNER) bash -o pipefail -c 'python3 -m benches.variants $@ | tee build/variants/$@-$(CORNER).txt'

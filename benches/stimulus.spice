@@ -6,7 +6,7 @@ vreference vreference 0 {vref}
 rreference vreference vref 10k
 venable enable 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
 renable enable en 1k
-vrange rangesource 0 {range_high*vdd}
+vrange rangesource 0 pwl(0 {range_high*vdd})
 rrange rangesource range 1k
 
 * trim pins, one bit each, through 1 kohm

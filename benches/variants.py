@@ -1,22 +1,25 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from dilrelax.errors import MeasurementError
 from benches.startup import SETTLED as SETTLED_CHANGE
 from benches.startup import TOLERANCE
-from dilrelax.oscillator import (ROOT, WINDOW_PERIODS, Conditions, SimulationError, corner_value, frequency,
-                                 settled_run)
-from dilrelax.waveform import crossings, read_table, settle_time
+from dilrelax.oscillator import (ROOT, SETTLE, WINDOW_PERIODS, Conditions, SimulationError, corner_header,
+                                 corner_value, settled_run, windowed_run)
+from dilrelax.waveform import crossings, read_table, settle_time, shortest_half
 
 CORNER = os.environ.get("DILRELAX_CORNER", "tt")
 JOBS = int(os.environ.get("DILRELAX_JOBS", "4"))
 LATCH = ROOT / "build/netlist/latch.spice"
+COMP = ROOT / "build/netlist/comp.spice"
 
-# settled runs: record length and window per range
-SETTLED = {0: (16.2e-6, 6e-6), 1: (13.2e-6, 3e-6)}
-STARTUP = {0: 32e-6, 1: 28e-6}
+STARTUP = {0: 32e-6, 1: 20e-6}
+RAMP = 10e-6
+# heated-block runs: the blocks named are raised to HOT through each device's trise, the rest stay at the
+# corner's own temperature
+HOT = 125.0
 
 
 def scaled_resistor(text, name, factor):
@@ -34,23 +37,56 @@ def latch_variant(changes):
     return {"latch": text}
 
 
-def settled_frequency(folder, overrides, range_high):
-    length, window = SETTLED[range_high]
-    conditions = Conditions(code=64, range_high=range_high)
-    table, bench = settled_run(f"run_{range_high}", conditions, length, folder=folder, overrides=overrides)
-    return frequency(table, length - window, length, bench.vdd_nominal / 2).frequency
+def comparator_offset(volts):
+    """Both comparators with an input offset: the VTH-side input device sees VTH plus volts, so the
+    comparator trips when its bank is that much above VTH. Only this run's copy of the netlist has it."""
+    text = COMP.read_text()
+    pattern = re.compile(r"^(XMIM \S+) INM (.*)$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise SimulationError("comparator netlist has no single XMIM device on INM")
+    text = pattern.sub(rf"\1 inmShifted \2\nvoffset inmShifted INM {volts:g}", text)
+    return {"comp": text}
 
 
-def startup_settle(folder, extra, range_high):
+def corner_temperature():
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", corner_header()[0].read_text(), re.M)
+    if match is None:
+        raise SimulationError(f"{corner_header()[0]} sets no .temp")
+    return float(match.group(1))
+
+
+def heated(cells):
+    """Netlist copies in which every transistor and resistor of the cells runs at HOT."""
+    rise = HOT - corner_temperature()
+    pattern = re.compile(r"^(X.*\b(?:sg13_lv_nmos|sg13_lv_pmos|rppd|rsil)\b.*)$", re.M)
+    overrides = {}
+    for cell in cells:
+        text, count = pattern.subn(rf"\1 trise={rise:g}", (ROOT / f"build/netlist/{cell}.spice").read_text())
+        if count == 0:
+            raise SimulationError(f"{cell} has no device to heat")
+        overrides[cell] = text
+    return overrides
+
+
+def settled_frequency(folder, argument, range_high):
+    overrides, temp = argument if isinstance(argument, tuple) else (argument, None)
+    conditions = Conditions(code=64, range_high=range_high, temp=temp)
+    _, stats, _, _ = windowed_run(f"run_{range_high}", conditions, SETTLE[range_high], folder=folder,
+                                  overrides=overrides)
+    return stats[0].frequency
+
+
+def startup_settle(folder, argument, range_high):
+    extra, overrides = argument
     length = STARTUP[range_high]
     count = WINDOW_PERIODS[range_high]
     vdd = corner_value("vdd", 1.2)
     extra = [line.replace("{vdd}", f"{vdd:g}") for line in extra]
-    conditions = Conditions(code=64, range_high=range_high, enable_at=10e-6, ramp=10e-6, extra=extra,
+    conditions = Conditions(code=64, range_high=range_high, enable_at=RAMP, ramp=RAMP, extra=extra,
                             replace={"venable ": "venable enable vdd 0"})
-    table, _ = settled_run(f"start_{range_high}", conditions, length, folder=folder)
+    table, _ = settled_run(f"start_{range_high}", conditions, length, folder=folder, overrides=overrides)
     data = read_table(table, ["v(clk_out)"])
-    rising, _ = crossings(data["time"], data["v(clk_out)"], vdd / 2)
+    rising, falling = crossings(data["time"], data["v(clk_out)"], vdd / 2)
 
     # the same settled-record rule as the startup bench, two closing windows of whole periods
     if rising.size < 2 * count + 1:
@@ -59,7 +95,9 @@ def startup_settle(folder, extra, range_high):
     before = (rising[-1 - count] - rising[-1 - 2 * count]) / count
     if abs(before / period - 1.0) > SETTLED_CHANGE:
         raise MeasurementError(f"the last two windows differ by {100.0 * (before / period - 1.0):.3f} %")
-    return settle_time(rising, period, TOLERANCE), 1.0 / period
+    # with EN tied the clock runs while VDD still ramps, so the shortest half is given during the ramp and after it
+    shortest = [shortest_half(rising, falling, start, stop, period) for start, stop in ((0.0, RAMP), (RAMP, length))]
+    return settle_time(rising, period, TOLERANCE), 1.0 / period, shortest
 
 
 def run(job):
@@ -68,8 +106,9 @@ def run(job):
     try:
         if kind == "settled":
             return job, f"f = {settled_frequency(folder, argument, range_high):.7g} Hz"
-        settle, final = startup_settle(folder, argument, range_high)
-        return job, f"settled within 1 % at {settle * 1e6:.2f} us, final {final:.7g} Hz"
+        settle, final, shortest = startup_settle(folder, argument, range_high)
+        return job, (f"settled within 1 % at {settle * 1e6:.2f} us, final {final:.7g} Hz, shortest half "
+                     f"{shortest[0]:.3f} of final during the supply ramp and {shortest[1]:.3f} after it")
     except (MeasurementError, SimulationError) as error:
         return job, f"failed: {error}"
 
@@ -86,25 +125,38 @@ def groups():
             ("reset_late", "settled", latch_variant([("RLATEA", 2.7), ("RLATEB", 2.7)])),
             ("reset_early", "settled", latch_variant([("RLATEA", 0.05), ("RLATEB", 0.05)])),
         ],
+        "heat": [
+            ("nominal", "settled", {}),
+            ("all_hot", "settled", ({}, HOT)),
+            # the integrator's tails and second stage take their currents from iref and bias, so the
+            # three are heated together
+            ("integ_iref_bias_hot", "settled", heated(["integ", "iref", "bias"])),
+            ("rtrim_hot", "settled", heated(["rtrim"])),
+            ("capbank_hot", "settled", heated(["capbank"])),
+            ("comp_hot", "settled", heated(["comp"])),
+            ("latch_hot", "settled", heated(["latch"])),
+        ],
         "startup-extra": [
-            ("en_tied", "startup", []),
-            ("en_tied_vth_low", "startup", [".ic v(xdut.vth)=0"]),
-            ("en_tied_vth_high", "startup", [".ic v(xdut.vth)={vdd}"]),
+            (f"en_tied_vth_{name}{suffix}", "startup", ([f".ic v(xdut.vth)={start}"], offset))
+            for name, start in (("low", "0"), ("high", "{vdd}"))
+            for suffix, offset in (("", {}), ("_offset_plus", comparator_offset(0.01)),
+                                   ("_offset_minus", comparator_offset(-0.01)))
         ],
     }
 
 
 def main():
     group = sys.argv[1] if len(sys.argv) > 1 else ""
-    names = ("deadtime", "reset-delay", "startup-extra")
+    names = ("deadtime", "reset-delay", "heat", "startup-extra")
     if group not in names:
         print(f"usage: python3 -m benches.variants {'|'.join(names)}", file=sys.stderr)
         return 2
     jobs = [(name, kind, argument, range_high) for name, kind, argument in groups()[group] for range_high in (0, 1)]
     failed = 0
     with ThreadPoolExecutor(JOBS) as pool:
-        for (name, _, _, range_high), result in pool.map(run, jobs):
-            print(f"{CORNER} {name} {'high' if range_high else 'low'}: {result}")
+        for future in as_completed([pool.submit(run, job) for job in jobs]):
+            (name, _, _, range_high), result = future.result()
+            print(f"{CORNER} {name} {'high' if range_high else 'low'}: {result}", flush=True)
             failed += result.startswith("failed")
     return 1 if failed else 0
 

@@ -88,7 +88,8 @@ class Bench:
     """Writes and runs ngspice decks around the top cell in one run folder."""
 
     def __init__(self, folder=None, overrides=None):
-        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/oscillator").resolve()
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or os.environ.get("DILRELAX_DIR")
+                           or ROOT / "build/oscillator").resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         # cell netlists changed for a sensitivity run, written beside the decks
         self.overrides = {}
@@ -100,11 +101,17 @@ class Bench:
         init = init.replace("$PDK_ROOT/$PDK", str(KIT))
         replace_file(self.folder / ".spiceinit", init + "\nset num_threads=1\n")
         self.header, self.netlist = corner_header()
+        # mismatch corners outside signoff draw from a fixed seed, the same in every deck of the run
+        self.seed = os.environ.get("DILRELAX_SEED")
+        if self.netlist is None and "mismatch" in self.header.name and not self.seed:
+            raise SimulationError(f"{self.header.name} needs DILRELAX_SEED")
         self.vdd_nominal = corner_value("vdd", 1.2)
         self.vref_nominal = corner_value("vref", 0.6)
 
     def includes(self):
         lines = [f".include {self.header}"]
+        if self.netlist is None and self.seed:
+            lines.append(f".option seed={int(self.seed)}")
         if self.netlist is not None:
             if self.overrides:
                 raise SimulationError("cell overrides apply to block-bench corners only")

@@ -181,6 +181,18 @@ def settle_time(edge_times, final_period, tolerance, settled_periods=3):
     return float(edges[last + 1])
 
 
+def shortest_half(rising, falling, start, stop, final_period):
+    """Shortest time between successive edges of either kind inside [start, stop], as a fraction of
+    half the final period; a clock that overspeeds reads below 1."""
+    if final_period <= 0.0:
+        raise MeasurementError(f"final period {final_period:g} s must be positive")
+    edges = np.sort(np.concatenate([np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)]))
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} edges in {start:g} to {stop:g} s, at least 3 are needed")
+    return 2.0 * float(np.min(np.diff(edges))) / final_period
+
+
 def mean_over_periods(time, clock, value, level, start, stop):
     """Mean of value over the whole clock periods (rising edge to rising edge) inside [start, stop]."""
     time, clock = _arrays(time, clock)

@@ -161,6 +161,65 @@ Latch edges of one change-over apart
    switch together, one stage before each output, and the skew is 18.3 ps at worst (ss_cold,
    1.08 V).
 
+V-I converter overshoot at enable
+   After EN the cascode gate of the pass and charging mirrors came down from VDD through the
+   0.25 uA of its weak diode branch into 1 pF, which took about 2 us at ss_cold. Until it had
+   come down the cascodes carried nothing, the OTA drove the pass gate to VSS, and then VR
+   overshot to 1.13 V at tt and fell to 0.08 V at ss_cold before it settled (whole-oscillator
+   start-up, 10 us ramp, EN at 10 us, code 64). The VTH preset, a tap of the same string, followed
+   VR, so the preset cell released VTH far from its value and both ranges started fast. At ss_cold
+   on the high range this was the clock of unreset plates below. The cascode gate is now pulled to
+   VSS while EN is low, and the diode branch is opened by a PMOS switch so that the pull-down
+   draws no current (18 nA disabled at tt, iref bench). The cascodes conduct from the first
+   moment, VR settles within 0.3 us of EN at tt and ss_cold, and the same runs start slow (first
+   half period 1.8 times the final one at ss_cold on the high range, 1.26 at tt on the low range)
+   and approach from the slow side. The NMOS switch that opened the branch at its foot went,
+   because NBIAS is held at VSS while EN is low. iref keeps 22 transistors.
+
+Gate leakage of the trim switches
+   The rtrim bench read a DNL of 3.96 LSB and a drift of 1.32 % at ff_hot, at the carries into
+   codes 64, 96, 32 and 112. An on lv NMOS of 80 um leaks 7.7 nA of gate current at ff, 1.32 V
+   and 27 C (12.6 nA at 125 C), and all seven switches sat between TAP and the fixed part, so that
+   current flowed through 40 kohm to 80 kohm to VSS and raised TAP. The string now holds bits 6,
+   5 and 4, then the fixed part, then bits 3 to 0 down to VSS, where a switch's gate current
+   barely moves TAP. The upper switches are 25, 50 and 75 um (1:2:3), so the leakage that changes
+   at a major carry stays near that of one 25 um switch, and each bit's resistor is sized for the
+   on-resistance at its own position. The segment length went from 1.35 um to 1.29 um, which
+   balances the drift at -40 C and 125 C. The rtrim bench now gives DNL 0.20 LSB at worst (ff with
+   1.32 V), every bit within 37 ppm/K of the fixed part, switch sum 0.38 % and drift 0.40 % at
+   worst, at all seven block corners and at 1.08 V and 1.32 V. All of the rsil sits in the fixed
+   part and the bits are plain rppd, which costs about -11 ppm/K of each bit's +-50 ppm/K.
+
+Range switch leakage on the high range
+   With RANGE high the bottom plates of the seven switched units floated on the off range switch
+   (w 10 um). At ff and 125 C it leaks about 30 nA, which reaches the plate through 3.5 pF, so the
+   capbank bench read 26.5 fF of high-range parasitic at ff_hot against 21.5 fF at ff_cold, a
+   ramp 1.2 % slower and a ratio of 8.08 against 8.16. A narrower switch trades this leakage
+   against the low range's resistive pedestal, and a longer one leaks more. A single foot switch
+   under the two range switches did not help either: the floating network's only DC path is that
+   switch, so the foot settled back at VSS within 40 us and the stack effect went (a 40 us run at
+   ff_hot, against the bench's third period, which had shown a gain). The two range switches'
+   sources now meet at a foot that an inverter on RANGEON holds at VSS on the low range (NMOS,
+   w 80 um) and at VDD on the high range (PMOS, w 0.3 um). The off switches then have both channel
+   ends well above their gate, the bottom plates rest at 0.1 V to 0.4 V, and the high-range
+   parasitic reads 21.2 fF to 21.9 fF at every block corner and both supply ends. From 27 C to
+   125 C it moves by +0.1 fF at tt and +0.5 fF at ff (+1.4 fF and +4.9 fF before). The reset
+   dummies are driven by the other bank's inverted steering line, which rises on the same edge
+   that releases the reset, so the two reset inverters went and the capbank has 29 transistors.
+   After a power-up or a change from the low range the bottom plates charge up from VSS over tens
+   of microseconds at ff_hot, and the high-range bank is up to 0.11 % off during that time.
+
+Unbalanced sense pull-down
+   The sense pull-down had no dummy of its own, and its turn-off charge (-0.76 fC against the
+   sense switch's +0.96 fC and its dummy's -0.49 fC, high range, tt) left -0.23 fC per
+   change-over at every corner but ff_hot. It went from w 0.5 um to 0.3 um. The capbank bench
+   also had three faults that moved its figure: RESETB was inverted, every steering switch was
+   open at time zero (the bench's current source parked ICH near 5.5 V and set the plates' start),
+   and the charge was referred to the start of the 80 ps edge, which put -0.13 fC into every
+   reading and made it follow the edge rate. The deck now holds the dummy leg and both resets on
+   until the first edge, refers the charge to the 50 % point of the edge, and runs 1.08 V, 1.2 V
+   and 1.32 V.
+
 Attempts at missed limits
 -------------------------
 

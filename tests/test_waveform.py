@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from dilrelax import MeasurementError, crossings, high_fraction, period_duty, read_table, settle_time
-from dilrelax.waveform import alternation, half_means, period_window
+from dilrelax.waveform import alternation, half_means, period_window, shortest_half
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -400,3 +400,32 @@ def test_half_means_of_known_ramp():
     assert means.size == 3
     np.testing.assert_allclose(means, 0.003, atol=1e-4)
     np.testing.assert_allclose(starts, [1e-6, 2e-6, 3e-6], atol=1e-9)
+
+
+def test_shortest_half_finds_a_short_half_in_either_edge_order():
+    period = 1e-6
+    rising = np.array([0.0, 1.0, 2.0, 3.0]) * period
+    falling = rising + 0.5 * period
+    falling[1] = rising[1] + 0.2 * period
+    assert math.isclose(shortest_half(rising, falling, 0.0, 4e-6, period), 0.4, rel_tol=1e-9)
+    assert math.isclose(shortest_half(falling, rising, 0.0, 4e-6, period), 0.4, rel_tol=1e-9)
+
+    # a short low half reads the same as a short high half
+    falling = rising + 0.5 * period
+    rising[2] = falling[1] + 0.3 * period
+    assert math.isclose(shortest_half(rising, falling, 0.0, 4e-6, period), 0.6, rel_tol=1e-9)
+
+
+def test_shortest_half_counts_only_its_window_and_final_period():
+    period = 1e-6
+    rising = np.array([0.0, 0.1, 1.0, 2.0, 3.0]) * period
+    falling = np.array([0.05, 0.5, 1.5, 2.5, 3.5]) * period
+    assert math.isclose(shortest_half(rising, falling, 0.4e-6, 4e-6, period), 1.0, rel_tol=1e-9)
+    assert math.isclose(shortest_half(rising, falling, 0.4e-6, 4e-6, 2 * period), 0.5, rel_tol=1e-9)
+
+
+def test_shortest_half_fails_without_edges_or_period():
+    with pytest.raises(MeasurementError):
+        shortest_half(np.array([1e-6]), np.array([1.5e-6]), 0.0, 4e-6, 1e-6)
+    with pytest.raises(MeasurementError):
+        shortest_half(np.array([0.0, 1e-6]), np.array([0.5e-6, 1.5e-6]), 0.0, 4e-6, 0.0)

@@ -48,10 +48,10 @@ T {0.5 pF units, 18.2 um square at 1.5 fF/um2} 720 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 0 {name=l15 lab=plateA}
 C {lab_pin.sym} 700 30 0 0 {name=l16 lab=bottomA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 100 0 0 {name=MRA l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {range switch, w 10u keeps the pedestal I_C*Ron under 0.5 mV} 920 130 0 0 0.2 0.2 {}
+T {range switch, w 10u keeps its own pedestal I_C*Ron under 0.5 mV} 920 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 100 0 0 {name=l17 lab=RANGEON}
 C {lab_pin.sym} 900 70 0 1 {name=l18 lab=bottomA}
-C {lab_pin.sym} 900 130 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 900 130 0 1 {name=l19 lab=foot}
 C {lab_pin.sym} 900 100 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSTA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {steering, small for low injection, its Ron is outside the frequency law} 40 330 0 0 0.2 0.2 {}
@@ -77,8 +77,8 @@ C {lab_pin.sym} 880 300 0 0 {name=l33 lab=PULLA}
 C {lab_pin.sym} 920 270 0 1 {name=l34 lab=plateA}
 C {lab_pin.sym} 920 330 0 1 {name=l35 lab=plateA}
 C {lab_pin.sym} 920 300 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MPLA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sense pull-down, clears a few fF} 1240 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MPLA l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense pull-down, narrow because its turn-off charge is the one left without a dummy} 1240 330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1180 300 0 0 {name=l37 lab=PULLA}
 C {lab_pin.sym} 1220 270 0 1 {name=l38 lab=SNA}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=VSS}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 700 630 0 0 {name=l60 lab=bottomB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 700 0 0 {name=MRB l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 700 0 0 {name=l61 lab=RANGEON}
 C {lab_pin.sym} 900 670 0 1 {name=l62 lab=bottomB}
-C {lab_pin.sym} 900 730 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 900 730 0 1 {name=l63 lab=foot}
 C {lab_pin.sym} 900 700 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MSTB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 900 0 0 {name=l65 lab=STEERB}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 880 900 0 0 {name=l77 lab=PULLB}
 C {lab_pin.sym} 920 870 0 1 {name=l78 lab=plateB}
 C {lab_pin.sym} 920 930 0 1 {name=l79 lab=plateB}
 C {lab_pin.sym} 920 900 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MPLB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MPLB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 900 0 0 {name=l81 lab=PULLB}
 C {lab_pin.sym} 1220 870 0 1 {name=l82 lab=SNB}
 C {lab_pin.sym} 1220 930 0 1 {name=l83 lab=VSS}
@@ -209,33 +209,26 @@ C {lab_pin.sym} 1220 1220 0 1 {name=l130 lab=RANGEON}
 C {lab_pin.sym} 1220 1280 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1220 1250 0 1 {name=l132 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MDRSA l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {half-size dummy for the reset switch} 1840 330 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1780 300 0 0 {name=l200 lab=resetAb}
+T {half-size dummy for the reset switch, on steerBb, which rises as RESETA falls} 1840 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1780 300 0 0 {name=l200 lab=steerBb}
 C {lab_pin.sym} 1820 270 0 1 {name=l201 lab=plateA}
 C {lab_pin.sym} 1820 330 0 1 {name=l202 lab=plateA}
 C {lab_pin.sym} 1820 300 0 1 {name=l203 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1150 0 0 {name=MIP6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 1150 0 0 {name=l204 lab=RESETA}
-C {lab_pin.sym} 1420 1120 0 1 {name=l205 lab=VDD}
-C {lab_pin.sym} 1420 1180 0 1 {name=l206 lab=resetAb}
-C {lab_pin.sym} 1420 1150 0 1 {name=l207 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1250 0 0 {name=MIN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 1250 0 0 {name=l208 lab=RESETA}
-C {lab_pin.sym} 1420 1220 0 1 {name=l209 lab=resetAb}
-C {lab_pin.sym} 1420 1280 0 1 {name=l210 lab=VSS}
-C {lab_pin.sym} 1420 1250 0 1 {name=l211 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MDRSB l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 900 0 0 {name=l212 lab=resetBb}
+C {lab_pin.sym} 1780 900 0 0 {name=l212 lab=steerAb}
 C {lab_pin.sym} 1820 870 0 1 {name=l213 lab=plateB}
 C {lab_pin.sym} 1820 930 0 1 {name=l214 lab=plateB}
 C {lab_pin.sym} 1820 900 0 1 {name=l215 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1150 0 0 {name=MIP7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1150 0 0 {name=l216 lab=RESETB}
-C {lab_pin.sym} 1620 1120 0 1 {name=l217 lab=VDD}
-C {lab_pin.sym} 1620 1180 0 1 {name=l218 lab=resetBb}
-C {lab_pin.sym} 1620 1150 0 1 {name=l219 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1250 0 0 {name=MIN7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1250 0 0 {name=l220 lab=RESETB}
-C {lab_pin.sym} 1620 1220 0 1 {name=l221 lab=resetBb}
-C {lab_pin.sym} 1620 1280 0 1 {name=l222 lab=VSS}
-C {lab_pin.sym} 1620 1250 0 1 {name=l223 lab=VSS}
+T {range switch foot, shared by both banks, at VSS on the low range and at VDD on the high range, where the off range switches then see a negative VGS and leave the floating bottom plates alone} 1400 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1150 0 0 {name=MFP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum, supplies leakage only} 1440 1150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 1150 0 0 {name=l204 lab=RANGEON}
+C {lab_pin.sym} 1420 1120 0 1 {name=l205 lab=VDD}
+C {lab_pin.sym} 1420 1180 0 1 {name=l206 lab=foot}
+C {lab_pin.sym} 1420 1150 0 1 {name=l207 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1250 0 0 {name=MFN l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {w 80u, because the other bank's reset current dips the foot under the charging ramp} 1440 1290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 1250 0 0 {name=l208 lab=RANGEON}
+C {lab_pin.sym} 1420 1220 0 1 {name=l209 lab=foot}
+C {lab_pin.sym} 1420 1280 0 1 {name=l210 lab=VSS}
+C {lab_pin.sym} 1420 1250 0 1 {name=l211 lab=VSS}

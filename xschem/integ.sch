@@ -27,14 +27,15 @@ C {iopin.sym} -800 -130 0 0 {name=p20 lab=IT1}
 C {iopin.sym} -800 -100 0 0 {name=p21 lab=IT2}
 C {iopin.sym} -800 -70 0 0 {name=p22 lab=IT3}
 C {iopin.sym} -800 -40 0 0 {name=p23 lab=IT4}
+C {ipin.sym} -800 -10 0 0 {name=p24 lab=VR}
 T {transconductor A} -400 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=MPA1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=MPA1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l1 lab=gateA1}
 C {lab_pin.sym} -180 -30 0 1 {name=l2 lab=IT1}
 C {lab_pin.sym} -180 0 0 1 {name=l3 lab=IT1}
 C {lab_pin.sym} -180 30 0 1 {name=l4 lab=drainA1}
-T {narrow pair for little source capacitance at the TAP-side step, 1 um long so its VSG keeps the drains saturated with both gates at VSS} -160 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPA2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5/2 um: with both gates at VSS the pair keeps 0.19 V or more above the mirror diode at every corner, and each tail still has 50 mV over VDSsat at ss -40 C, 1.08 V} -160 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MPA2 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 0 0 0 {name=l5 lab=gateA2}
 C {lab_pin.sym} 120 -30 0 1 {name=l6 lab=IT2}
 C {lab_pin.sym} 120 0 0 1 {name=l7 lab=IT2}
@@ -120,13 +121,13 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l58 lab=tapA}
 C {lab_pin.sym} 1520 0 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1520 30 0 1 {name=l60 lab=VSS}
 T {transconductor B} -400 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 900 0 0 {name=MPB1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 900 0 0 {name=MPB1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 900 0 0 {name=l61 lab=gateB1}
 C {lab_pin.sym} -180 870 0 1 {name=l62 lab=IT3}
 C {lab_pin.sym} -180 900 0 1 {name=l63 lab=IT3}
 C {lab_pin.sym} -180 930 0 1 {name=l64 lab=drainB1}
-T {narrow pair for little source capacitance at the TAP-side step, 1 um long so its VSG keeps the drains saturated with both gates at VSS} -160 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=MPB2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5/2 um: with both gates at VSS the pair keeps 0.19 V or more above the mirror diode at every corner, and each tail still has 50 mV over VDSsat at ss -40 C, 1.08 V} -160 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 900 0 0 {name=MPB2 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 900 0 0 {name=l65 lab=gateB2}
 C {lab_pin.sym} 120 870 0 1 {name=l66 lab=IT4}
 C {lab_pin.sym} 120 900 0 1 {name=l67 lab=IT4}
@@ -262,7 +263,29 @@ C {lab_pin.sym} 2420 820 0 1 {name=l162 lab=VDD}
 C {lab_pin.sym} 2420 850 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 2420 880 0 1 {name=l164 lab=VTH}
 T {200 times the diode's W/L: conducts from about 0.18 V down} 2440 800 0 0 0.2 0.2 {}
-T {preset: set-reset cell released by the first SENSEB rise after EN} 3800 -200 0 0 0.3 0.3 {}
+T {preset: set-reset cell released by the first SENSEB rise after EN, once VR is up} 3800 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 -50 0 0 {name=MR5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6780 -50 0 0 {name=l400 lab=notReady}
+C {lab_pin.sym} 6820 -80 0 1 {name=l401 lab=releasedStack}
+C {lab_pin.sym} 6820 -50 0 1 {name=l402 lab=VDD}
+C {lab_pin.sym} 6820 -20 0 1 {name=l403 lab=readyStack}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 350 0 0 {name=MR6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6780 350 0 0 {name=l404 lab=notReady}
+C {lab_pin.sym} 6820 320 0 1 {name=l405 lab=released}
+C {lab_pin.sym} 6820 350 0 1 {name=l406 lab=VSS}
+C {lab_pin.sym} 6820 380 0 1 {name=l407 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6500 -50 0 0 {name=MREADYP l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pull-up, a tenth of a bias unit} 6400 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6480 -50 0 0 {name=l408 lab=PBIAS}
+C {lab_pin.sym} 6520 -80 0 1 {name=l409 lab=VDD}
+C {lab_pin.sym} 6520 -50 0 1 {name=l410 lab=VDD}
+C {lab_pin.sym} 6520 -20 0 1 {name=l411 lab=notReady}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 350 0 0 {name=MREADYN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the preset until VR is up; with EN tied to VDD an early release sent VTH to the clamp and locked a clock of unreset plates} 6300 400 0 0 0.2 0.2 {}
+C {lab_pin.sym} 6480 350 0 0 {name=l412 lab=VR}
+C {lab_pin.sym} 6520 320 0 1 {name=l413 lab=notReady}
+C {lab_pin.sym} 6520 350 0 1 {name=l414 lab=VSS}
+C {lab_pin.sym} 6520 380 0 1 {name=l415 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -50 0 0 {name=MENP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 -50 0 0 {name=l165 lab=EN}
 C {lab_pin.sym} 3820 -80 0 1 {name=l166 lab=VDD}
@@ -280,7 +303,7 @@ C {lab_pin.sym} 4120 -50 0 1 {name=l175 lab=VDD}
 C {lab_pin.sym} 4120 -20 0 1 {name=l176 lab=releasedStack}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4100 150 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4080 150 0 0 {name=l177 lab=presetOn}
-C {lab_pin.sym} 4120 120 0 1 {name=l178 lab=releasedStack}
+C {lab_pin.sym} 4120 120 0 1 {name=l178 lab=readyStack}
 C {lab_pin.sym} 4120 150 0 1 {name=l179 lab=VDD}
 C {lab_pin.sym} 4120 180 0 1 {name=l180 lab=released}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 350 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -336,12 +359,12 @@ C {lab_pin.sym} 1720 -80 0 1 {name=l301 lab=VDD}
 C {lab_pin.sym} 1720 -50 0 1 {name=l302 lab=VDD}
 C {lab_pin.sym} 1720 -20 0 1 {name=l303 lab=cascodeBias}
 T {about 0.2 uA} 1740 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MCASCK l=1u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MCASCK l=1u w=48u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 150 0 0 {name=l304 lab=cascodeBias}
 C {lab_pin.sym} 1720 120 0 1 {name=l305 lab=cascodeBias}
 C {lab_pin.sym} 1720 150 0 1 {name=l306 lab=VSS}
 C {lab_pin.sym} 1720 180 0 1 {name=l307 lab=cascodeMid}
-T {13 times below the cascodes' current density: each foot sits 60 to 100 mV under the diode at every corner} 1740 100 0 0 0.2 0.2 {}
+T {27 times below the cascodes' current density: each foot sits 85 to 140 mV under the idle diode, so the output cascode keeps its VDS while the summing node dips at 125 C} 1740 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 350 0 0 {name=MCASCN l=4u w=0.63u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 350 0 0 {name=l308 lab=cascodeMid}
 C {lab_pin.sym} 1720 320 0 1 {name=l309 lab=cascodeMid}

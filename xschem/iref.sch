@@ -62,19 +62,19 @@ C {lab_pin.sym} 260 80 0 1 {name=l28 lab=VSS}
 T {cascode bias} 480 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MC2 l=16u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak diode, sets about 0.28 V across the pass and mirror} 540 -350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -330 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 520 -330 0 1 {name=l29 lab=diodeTop}
 C {lab_pin.sym} 520 -300 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 480 -300 0 0 {name=l31 lab=cascode}
 C {lab_pin.sym} 520 -270 0 1 {name=l32 lab=cascode}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -160 0 0 {name=MEN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {branch switch} 540 -180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -190 0 1 {name=l33 lab=cascode}
-C {lab_pin.sym} 480 -160 0 0 {name=l34 lab=EN}
-C {lab_pin.sym} 520 -130 0 1 {name=l35 lab=foot}
-C {lab_pin.sym} 520 -160 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -160 0 0 {name=MEN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {opens the diode while disabled, when MOFF2 holds the cascode gate at VSS} 540 -180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -190 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 480 -160 0 0 {name=l34 lab=enableBar}
+C {lab_pin.sym} 520 -130 0 1 {name=l35 lab=diodeTop}
+C {lab_pin.sym} 520 -160 0 1 {name=l36 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -40 0 0 {name=MC1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {nbias unit} 540 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 -70 0 1 {name=l37 lab=foot}
+T {nbias unit, off with NBIAS while disabled} 540 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -70 0 1 {name=l37 lab=cascode}
 C {lab_pin.sym} 480 -40 0 0 {name=l38 lab=NBIAS}
 C {lab_pin.sym} 520 -10 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 520 -40 0 1 {name=l40 lab=VSS}
@@ -131,12 +131,24 @@ C {lab_pin.sym} 1420 -330 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1420 -300 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 1380 -300 0 0 {name=l75 lab=EN}
 C {lab_pin.sym} 1420 -270 0 1 {name=l76 lab=drive}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -160 0 0 {name=MOFF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cascode gate to VDD while disabled} 1440 -180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 -190 0 1 {name=l77 lab=VDD}
-C {lab_pin.sym} 1420 -160 0 1 {name=l78 lab=VDD}
-C {lab_pin.sym} 1380 -160 0 0 {name=l79 lab=EN}
-C {lab_pin.sym} 1420 -130 0 1 {name=l80 lab=cascode}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MOFF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode gate to VSS while disabled, so the cascodes conduct as soon as the pass device does;
+from VDD the 1 pF gate took microseconds to come down and VR overshot to 1.1 V} 1440 -190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -190 0 1 {name=l77 lab=cascode}
+C {lab_pin.sym} 1420 -160 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 1380 -160 0 0 {name=l79 lab=enableBar}
+C {lab_pin.sym} 1420 -130 0 1 {name=l80 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=MINVP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {enable inverter} 1740 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1720 -330 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 1720 -300 0 1 {name=l82 lab=VDD}
+C {lab_pin.sym} 1680 -300 0 0 {name=l83 lab=EN}
+C {lab_pin.sym} 1720 -270 0 1 {name=l84 lab=enableBar}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -160 0 0 {name=MINVN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -190 0 1 {name=l85 lab=enableBar}
+C {lab_pin.sym} 1720 -160 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 1680 -160 0 0 {name=l87 lab=EN}
+C {lab_pin.sym} 1720 -130 0 1 {name=l88 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -300 300 0 0 {name=CREF model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 T {2 pF on VREF, with the 10 kohm source a 20 ns filter against switching kicks} -280 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 270 0 0 {name=lref1 lab=VREF}

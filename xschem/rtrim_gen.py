@@ -11,14 +11,22 @@ R_ABOVE_PRESET = 50e3
 R_BELOW_PRESET = 75e3
 
 # every r_t segment is rppd of this length, the width sets its resistance
-SEGMENT_LENGTH = 1.35
+SEGMENT_LENGTH = 1.29
 RSIL_SHARE = 0.0025
 
-SWITCH_WIDTH = 80.0
-SWITCH_FINGERS = 8
+# bits 6, 5 and 4 sit between TAP and the fixed part, bits 3 to 0 between the fixed part and VSS
+UPPER_BITS = [6, 5, 4]
+LOWER_BITS = [3, 2, 1, 0]
 
-# ohm um of an lv nmos at vgs 1.2 V, 27 C
-SWITCH_RON_UM = 626.0
+# an on switch leaks gate current into the string (about 0.16 nA/um at ff, 1.32 V, 125 C), which
+# moves TAP when it enters above the fixed part. The upper widths are kept small and in the ratio
+# 1:2:3, so the leakage change at codes 16, 32 and 64 stays near that of one bit 4 switch. The lower
+# widths are held down by the off leakage at vgs 0, which lowers a bit's tc at ff and 125 C.
+SWITCH_WIDTH = {6: 75.0, 5: 50.0, 4: 25.0, 3: 25.0, 2: 40.0, 1: 80.0, 0: 80.0}
+
+# ohm um of an lv nmos at vgs 1.2 V, 27 C, with its source near TAP and near VSS
+SWITCH_RON_UM_UPPER = 705.0
+SWITCH_RON_UM_LOWER = 543.0
 
 
 def rppd_ohm(w, l):
@@ -45,14 +53,19 @@ def rsil_length(target, w=0.5):
     return round((target - 15.3) * (w + 0.01) / 7.0, 2)
 
 
-def switch_ron():
-    return SWITCH_RON_UM / SWITCH_WIDTH
+def switch_ron(k):
+    ron = SWITCH_RON_UM_UPPER if k in UPPER_BITS else SWITCH_RON_UM_LOWER
+    return ron / SWITCH_WIDTH[k]
+
+
+def switch_fingers(k):
+    return max(1, round(SWITCH_WIDTH[k] / 10))
 
 
 def bit_resistance(k):
     # a shorted bit still leaves R || Ron, so R is raised to keep the step at 2^k LSB
     step = LSB * 2 ** k
-    ron = switch_ron()
+    ron = switch_ron(k)
     return 0.5 * (step + math.sqrt(step * step + 4 * step * ron))
 
 
@@ -115,35 +128,44 @@ text(-40, -90, "PRESET sits near 2.2 V_TAP so that VTH starts above its final va
 resistor("Rtop_1", "rppd", 0, 0, "VR", "PRESET", 0.5, rppd_length(R_ABOVE_PRESET))
 resistor("Rtop_2", "rppd", 0, 80, "PRESET", "TAP", 0.5, rppd_length(R_BELOW_PRESET))
 
-# trim bits from TAP down, so every switch source sits above the fixed part's drop and an off
-# switch sees a negative vgs; at VSS the off leakage of the bit 6 switch at 125 C was 3 % of I_R
+# string from TAP down: upper bits, fixed part, lower bits
+order = [f"bit{k}" for k in UPPER_BITS] + ["fixed"] + [f"bit{k}" for k in LOWER_BITS]
+nodes = ["TAP"] + [f"{section}_low" for section in order[:-1]] + ["VSS"]
+ends = {section: (nodes[i], nodes[i + 1]) for i, section in enumerate(order)}
+
+# an off upper switch sees a negative vgs, because its source sits above the fixed part's drop (at
+# VSS a bit 6 switch leaked 3 % of I_R at 125 C). A lower switch leaks its gate current next to
+# VSS, where it moves TAP by almost nothing, and its bit is too short for the off leakage to matter.
 for k in range(7):
     x = 500 + 300 * k
-    top = "TAP" if k == 0 else f"bit{k}"
-    bottom = f"bit{k + 1}"
+    top, bottom = ends[f"bit{k}"]
     n = segment_count(bit_resistance(k))
     text(x - 40, -160, f"bit {k}, {n} x l {SEGMENT_LENGTH}u")
     chain(f"bit{k}", "rppd", x, top, bottom, split_widths(bit_resistance(k), n, SEGMENT_LENGTH),
           [SEGMENT_LENGTH] * n)
 
-    mos("nmos", f"Mshort{k}", x + 100, -300, top, f"short{k}", bottom, "VSS", SWITCH_WIDTH, 0.13, SWITCH_FINGERS)
-    text(x + 140, -360, f"w {SWITCH_WIDTH:g}u so Ron is about {switch_ron():.0f} ohm")
+    mos("nmos", f"Mshort{k}", x + 100, -300, top, f"short{k}", bottom, "VSS", SWITCH_WIDTH[k], 0.13,
+        switch_fingers(k))
+    reason = "gate leakage against Ron" if k in UPPER_BITS else "off leakage against Ron"
+    text(x + 140, -360, f"w {SWITCH_WIDTH[k]:g}u, {reason}, Ron about {switch_ron(k):.0f} ohm")
 
     # a high bit opens its switch, so the gate takes the inverted bit
     mos("pmos", f"Minvertp{k}", x + 100, -520, "VDD", f"TRIM[{k}]", f"short{k}", "VDD", 0.3, 0.13)
     mos("nmos", f"Minvertn{k}", x + 100, -420, f"short{k}", f"TRIM[{k}]", "VSS", "VSS", 0.15, 0.13)
+    text(x + 140, -580, "static gate, smallest inverter")
 
 # fixed part of r_t
-shorted = sum(bit_resistance(k) * switch_ron() / (bit_resistance(k) + switch_ron()) for k in range(7))
+shorted = sum(bit_resistance(k) * switch_ron(k) / (bit_resistance(k) + switch_ron(k)) for k in range(7))
 fixed = 0.7 * R_NOMINAL - shorted
 rsil_ohm = RSIL_SHARE * R_NOMINAL
 segments = segment_count(fixed - rsil_ohm)
+top, bottom = ends["fixed"]
 text(2700, -200, "r_t fixed part")
 text(2700, -170, f"every segment of r_t is l {SEGMENT_LENGTH}u, where the rppd heads cancel the body tc")
 text(2700, -140, "the small rsil share trims the tc between length steps")
-chain("fixed", "rppd", 2800, "bit7", "silicide", split_widths(fixed - rsil_ohm, segments, SEGMENT_LENGTH),
+chain("fixed", "rppd", 2800, top, "silicide", split_widths(fixed - rsil_ohm, segments, SEGMENT_LENGTH),
       [SEGMENT_LENGTH] * segments)
-resistor("Rtc", "rsil", 3000, 0, "silicide", "VSS", 0.5, rsil_length(rsil_ohm))
+resistor("Rtc", "rsil", 3000, 0, "silicide", bottom, 0.5, rsil_length(rsil_ohm))
 
 here = os.path.dirname(os.path.abspath(__file__))
 with open(os.path.join(here, "rtrim.sch"), "w") as schematic:

@@ -62,7 +62,7 @@ vtapcurrent tapmid tapstring 0
 
 xbank vdd 0 range ich steera steerd steerb sensea senseb pulla pullb reseta resetb sna snb rangeon capbank
 xinteg vddinteg 0 en nbias pbias sna snb tap preset sensea senseb pulla pullb chopa chopan chopb chopbn
-+ rangeon vth it1 it2 it3 it4 integ
++ rangeon vth it1 it2 it3 it4 vr integ
 
 * comparator input pairs as gate loads
 xloadthresholda vdd vth vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1
@@ -88,12 +88,18 @@ cwirevth vth 0 10f
 set num_threads=1
 * first change-over, as t0 above
 set t0 = 5e-6
-foreach supply 1.08 1.32
+* the corner's own temperature at both supply ends, then 27 C and 1.2 V on the same process;
+* reset brings back the deck's .temp, so the last pass sets 27 C again after every reset
+foreach supply 1.08 1.32 1.2
   alterparam vdd = $supply
-  if $supply < 1.2
+  if $supply < 1.1
     set tag = "1v08"
-  else
+  end
+  if $supply > 1.3
     set tag = "1v32"
+  end
+  if $supply = 1.2
+    set tag = "27c_1v20"
   end
 
   foreach rate 0 1
@@ -113,6 +119,9 @@ foreach supply 1.08 1.32
     alterparam period = $nominal
     alterparam servo = 0
     reset
+    if $supply = 1.2
+      option temp=27
+    end
     save v(sna) v(snb) v(tap)
     let window_start = $t0 + 2*$nominal
     let window_end = $t0 + 4*$nominal
@@ -128,6 +137,9 @@ foreach supply 1.08 1.32
     alterparam servo = 1.5
     let run_end = $t0 + 20*$period
     reset
+    if $supply = 1.2
+      option temp=27
+    end
     save v(sna) v(snb) v(tap) v(vth) v(xinteg.sum) v(xinteg.mirrora) v(xinteg.mirrorb)
     + i(vtapcurrent) i(vstring) v(chopa) v(chopb) v(steera) v(steerb)
     + @n.xiref.xmit1.nsg13_lv_pmos[ids] @n.xiref.xmit2.nsg13_lv_pmos[ids]
@@ -155,6 +167,7 @@ foreach supply 1.08 1.32
     let vth_drift_mv = 1e3*(vth_second - vth_first)/2
     let period_ns = 1e9*period
     echo offset_{$name}_mv_{$tag} = $&offset_mv
+    set kept_{$name}_{$tag} = "$&offset_mv"
     echo vth_drift_{$name}_mv_per_period_{$tag} = $&vth_drift_mv
     echo vth_{$name}_{$tag} = $&vth_second
     echo period_{$name}_ns_{$tag} = $&period_ns
@@ -219,5 +232,22 @@ foreach supply 1.08 1.32
     echo share_b_{$name}_{$tag} = $&share_b_min $&share_b_max
   end
 end
+
+* change of each rate's offset from 27 C and 1.2 V, the larger of the two supply ends
+let change = vector(2)
+let change[0] = $kept_low_1v08 - $kept_low_27c_1v20
+let change[1] = $kept_low_1v32 - $kept_low_27c_1v20
+let worst = change[0]
+if abs(change[1]) > abs(change[0])
+  let worst = change[1]
+end
+echo offset_change_low_mv = $&worst
+let change[0] = $kept_high_1v08 - $kept_high_27c_1v20
+let change[1] = $kept_high_1v32 - $kept_high_27c_1v20
+let worst = change[0]
+if abs(change[1]) > abs(change[0])
+  let worst = change[1]
+end
+echo offset_change_high_mv = $&worst
 .endc
 .end

@@ -74,17 +74,18 @@ while pass < 3
     let current = i(vsense)
     let rt[128 * pass + code] = v(tap) / current
     if code = 0
-      let switch_ohm[pass] = (v(tap) - v(xtrim.bit7)) / current
+      let switch_ohm[pass] = (v(tap) - v(xtrim.bit4_low) + v(xtrim.fixed_low)) / current
     end
+    * string from TAP: bits 6, 5, 4, fixed part, bits 3, 2, 1, 0
     if code = 127
-      let bits[8 * pass] = v(xtrim.bit7) / current
-      let bits[8 * pass + 1] = (v(tap) - v(xtrim.bit1)) / current
-      let bits[8 * pass + 2] = (v(xtrim.bit1) - v(xtrim.bit2)) / current
-      let bits[8 * pass + 3] = (v(xtrim.bit2) - v(xtrim.bit3)) / current
-      let bits[8 * pass + 4] = (v(xtrim.bit3) - v(xtrim.bit4)) / current
-      let bits[8 * pass + 5] = (v(xtrim.bit4) - v(xtrim.bit5)) / current
-      let bits[8 * pass + 6] = (v(xtrim.bit5) - v(xtrim.bit6)) / current
-      let bits[8 * pass + 7] = (v(xtrim.bit6) - v(xtrim.bit7)) / current
+      let bits[8 * pass] = (v(xtrim.bit4_low) - v(xtrim.fixed_low)) / current
+      let bits[8 * pass + 1] = v(xtrim.bit1_low) / current
+      let bits[8 * pass + 2] = (v(xtrim.bit2_low) - v(xtrim.bit1_low)) / current
+      let bits[8 * pass + 3] = (v(xtrim.bit3_low) - v(xtrim.bit2_low)) / current
+      let bits[8 * pass + 4] = (v(xtrim.fixed_low) - v(xtrim.bit3_low)) / current
+      let bits[8 * pass + 5] = (v(xtrim.bit5_low) - v(xtrim.bit4_low)) / current
+      let bits[8 * pass + 6] = (v(xtrim.bit6_low) - v(xtrim.bit5_low)) / current
+      let bits[8 * pass + 7] = (v(tap) - v(xtrim.bit6_low)) / current
     end
     destroy all
     let code = code + 1

@@ -1,0 +1,6 @@
+* ff_hot_low crossing: fast and hot at low supply
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.temp 125
+.param vdd=1.08 vref=0.6
