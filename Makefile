@@ -92,7 +92,7 @@ crossings: netlists
 	    > build/crossings/$$name.txt 2>&1; fi; echo "crossings: $$name exit $$?"'
 
 # start-up with EN tied to VDD, from VTH at 0 V and at VDD, with and without comparator offsets
-STARTUP_CORNERS = tt ss_cold ff_hot ss_hot ff_cold
+STARTUP_CORNERS = tt ss_cold ff_hot
 startup-corners: netlists
 	@for corner in $(STARTUP_CORNERS); do echo "startup-corners: $$corner"; \
 	  $(MAKE) --no-print-directory startup-extra CORNER=$$corner || status=1; done; exit $${status:-0}

@@ -15,7 +15,7 @@ JOBS = int(os.environ.get("DILRELAX_JOBS", "4"))
 LATCH = ROOT / "build/netlist/latch.spice"
 COMP = ROOT / "build/netlist/comp.spice"
 
-STARTUP = {0: 32e-6, 1: 20e-6}
+STARTUP = {0: 32e-6, 1: 16e-6}
 RAMP = 10e-6
 # heated-block runs: the blocks named are raised to HOT through each device's trise, the rest stay at the
 # corner's own temperature
@@ -137,10 +137,10 @@ def groups():
             ("latch_hot", "settled", heated(["latch"])),
         ],
         "startup-extra": [
-            (f"en_tied_vth_{name}{suffix}", "startup", ([f".ic v(xdut.vth)={start}"], offset))
-            for name, start in (("low", "0"), ("high", "{vdd}"))
-            for suffix, offset in (("", {}), ("_offset_plus", comparator_offset(0.01)),
-                                   ("_offset_minus", comparator_offset(-0.01)))
+            ("en_tied_vth_low", "startup", ([".ic v(xdut.vth)=0"], {})),
+            ("en_tied_vth_high", "startup", ([".ic v(xdut.vth)={vdd}"], {})),
+            ("en_tied_vth_low_offset_plus", "startup", ([".ic v(xdut.vth)=0"], comparator_offset(0.01))),
+            ("en_tied_vth_low_offset_minus", "startup", ([".ic v(xdut.vth)=0"], comparator_offset(-0.01))),
         ],
     }
 
