@@ -8,7 +8,7 @@ Vreference vrefsource 0 dc {vref} ac 1
 Rreference vrefsource vref 10k
 
 Xbias vdd 0 en nbias pbias bias
-Xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 iref
+Xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 mirrorgate iref
 Xtrim vdd 0 vr tap preset trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
 
 * code 64
@@ -33,6 +33,10 @@ XMtail3a it3 it3 tail3 0 sg13_lv_nmos w=0.5u l=4u ng=1
 XMtail3b tail3 tail3 0 0 sg13_lv_nmos w=0.5u l=4u ng=1
 XMtail4a it4 it4 tail4 0 sg13_lv_nmos w=0.5u l=4u ng=1
 XMtail4b tail4 tail4 0 0 sg13_lv_nmos w=0.5u l=4u ng=1
+
+* integrator second-stage load on the mirror gate, its drain near 0.4 V
+XMload load mirrorgate vdd vdd sg13_lv_pmos w=12u l=2u ng=1
+XMloaddiode load load 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 .control
 ac dec 20 1 1e9

@@ -28,10 +28,10 @@ rtrim0 trim0 0 1k
 
 * bias chain, string and integrator
 xbias vdd 0 en nbias pbias bias
-xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 iref
+xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 drive iref
 xrtrim vdd 0 vr tap preset trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
 xinteg vdd 0 en nbias pbias sna platenb tap preset sensea senseb pulla pullb chopa chopan chopb chopbn
-+ rangeon vth it1 it2 it3 it4 vr integ
++ rangeon vth it1 it2 it3 it4 vr drive integ
 
 * bank A charging, bank B in reset, so transconductor B idles with both gates at VSS
 vhigh high 0 {vdd}
@@ -81,6 +81,7 @@ cwire_it1 it1 0 5f
 cwire_it2 it2 0 5f
 cwire_it3 it3 0 5f
 cwire_it4 it4 0 5f
+cwire_drive drive 0 10f
 cwire_sna sna 0 4f
 cwire_snb platenb 0 4f
 cwire_vth vth 0 10f

@@ -3,6 +3,8 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
+import numpy as np
+
 from dilrelax.errors import MeasurementError
 from benches.startup import SETTLED as SETTLED_CHANGE
 from benches.startup import TOLERANCE
@@ -95,9 +97,12 @@ def startup_settle(folder, argument, range_high):
     before = (rising[-1 - count] - rising[-1 - 2 * count]) / count
     if abs(before / period - 1.0) > SETTLED_CHANGE:
         raise MeasurementError(f"the last two windows differ by {100.0 * (before / period - 1.0):.3f} %")
-    # with EN tied the clock runs while VDD still ramps, so the shortest half is given during the ramp and after it
-    shortest = [shortest_half(rising, falling, start, stop, period) for start, stop in ((0.0, RAMP), (RAMP, length))]
-    return settle_time(rising, period, TOLERANCE), 1.0 / period, shortest
+    # with EN tied the clock may run while VDD still ramps, so the shortest half is given during the
+    # ramp, where there may be too few edges for one, and after it
+    edges = np.concatenate([rising, falling])
+    during = (shortest_half(rising, falling, 0.0, RAMP, period)
+              if np.count_nonzero(edges <= RAMP) >= 3 else None)
+    return settle_time(rising, period, TOLERANCE), 1.0 / period, (during, shortest_half(rising, falling, RAMP, length, period))
 
 
 def run(job):
@@ -107,8 +112,9 @@ def run(job):
         if kind == "settled":
             return job, f"f = {settled_frequency(folder, argument, range_high):.7g} Hz"
         settle, final, shortest = startup_settle(folder, argument, range_high)
+        during = "no clock" if shortest[0] is None else f"{shortest[0]:.3f} of final"
         return job, (f"settled within 1 % at {settle * 1e6:.2f} us, final {final:.7g} Hz, shortest half "
-                     f"{shortest[0]:.3f} of final during the supply ramp and {shortest[1]:.3f} after it")
+                     f"{during} during the supply ramp and {shortest[1]:.3f} after it")
     except (MeasurementError, SimulationError) as error:
         return job, f"failed: {error}"
 

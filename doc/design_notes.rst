@@ -131,8 +131,10 @@ A clock of unreset plates at ss_cold
    2 uA pull-down, DC runs of the clamp alone), and the same ss_cold run then overspeeds to a
    32 ns period and recovers to 144 ns within 3 us (``DILRELAX_CORNER=ss_cold``, high range,
    code 64, 3.9 us). The clamp still sits at 43 mV at ss_cold under the full pull-down, so the
-   state is escaped, not excluded. Holding the preset until the bias has settled is the fix
-   that the start-up work of the next step takes up.
+   state is escaped, not excluded. The undershoot itself came from the V-I converter's cascode
+   gate (V-I converter overshoot at enable, below), and with that mended the start after EN at
+   ss_cold approaches from the slow side. With EN tied to VDD the state can still be reached
+   (Start-up with EN tied to VDD, in the attempts).
 
 Stalls at ss_cold with the new cells
    In the CI attempts of commits ef6e5f0 and 9be9d85 the low range at ss_cold stopped on
@@ -293,6 +295,29 @@ In-loop offset of the chopped integrator at the two rates (design review finding
        ramp. With that step at zero the two rates still differ by about -1.5 mV at tt and -8 mV
        at ff_hot, so a part of the difference has another cause, not yet found. The row stays
        pending after these attempts.
+   15. to 36. The bench gained a pass at 27 C and 1.2 V on the corner's own process and prints
+       offset_change_low_mv and offset_change_high_mv, the larger change of each rate's offset
+       from there to the corner's temperature at 1.08 V or 1.32 V, which is what the drift rows
+       see. Its first version ran that pass at the corner's temperature, because ``reset`` brings
+       back the deck's ``.temp``; the option is now set after every reset. A shifted MGAIN gate
+       (a source in a scratch netlist) moved the offset by 1.0 mV to 1.2 mV per mV at ff, 125 C,
+       high rate, so the offset follows the summing node's distance from the idle mirror diode.
+       That distance moves by 7 mV to 18 mV from 27 C to 125 C, because the summing node sits at
+       MGAIN's VGS at a current of the bias cell's PBIAS line (which also rises about 6 % from
+       1.08 V to 1.32 V at ff, 125 C) while the diode follows I_R. Tried (scratch copies, high
+       rate, figures in the scratch sweep of tt 27 C, tt 125 C, ff 27 C, ff 125 C unless named):
+       a PMOS-pair second stage referenced to a mirror diode or to the cascode bias (+6.3 mV at
+       tt, -28.6 mV at ff_hot); narrower pairs of 0.5, 1 and 2 um at l 2 um (0.5 um: tail margin
+       30 mV at ss_cold, below 50 mV); cascode bias devices of 48, 96 and 192 um; MGAIN of 1.7 to
+       6 um; MLIMIT 16/2 um (-42.6 mV at ff 125 C); drain switches and MBALANCE at l 0.3 um;
+       MLOAD 18/4 um; V_TAP 0.15 V in a copy of the bench, which gave the tails 190 mV of margin
+       but no less drift (+6.8 mV at ss 125 C). Kept: the pair at 1.5/2 um and the cascode bias
+       device at 48/1 um. The worst change of the high-rate offset from 27 C, 1.2 V went from
+       8.57 mV (ss_hot) to 5.98 mV (ff_hot), the low rate's from 3.77 mV to 3.84 mV, the two
+       rates differ by -4.8 mV to +6.2 mV, the least tail margin is 59 mV (ss_cold), and the
+       sense-side share rose to 0.42 to 0.47 (``make blocks`` corners, integ bench). The row
+       stays pending. The change that this points to is a second-stage load current taken from
+       I_R rather than from the bias cell.
 
 startup_high at ss_cold
    In the CI run of commit 778b890 the high-range start-up record at ss_cold ended with two 3 us
@@ -325,3 +350,68 @@ CI far over its time
    by side once cores fall idle near the end of the run (in_parallel in dilrelax/oscillator.py),
    which shortens the last runs. A latch with fewer switching nodes per edge is the lever left
    for the 30-minute plan, and it is not built.
+
+rtrim DNL and drift at ff_hot (DNL under 0.5 LSB, drift within +-0.5 %, met after the sixth attempt)
+   Runs of a scratch copy of the rtrim bench on the rtrim netlist alone, at all seven block
+   corners and at 1.08 V and 1.32 V; figures are the worst over -40, 27 and 125 C.
+
+   1. First drawing: DNL 3.96 LSB (ff with 1.32 V), 0.55 LSB at tt; drift 1.32 % (ff, 1.32 V).
+   2. Probe of the string at codes 63 and 64 and of one 80 um switch: the gate leakage above
+      (Gate leakage of the trim switches).
+   3. Reordered string, upper switches 60, 40 and 20 um, lower 40 and 60 um: DNL 0.125 LSB, but
+      bit 3 at -48.5 ppm/K from the fixed part and drift 0.445 %.
+   4. Bits 3 and 2 at 20 and 40 um: worst bit -31.3 ppm/K, switch sum 0.43 % at ss, 125 C.
+   5. Segment length 1.25 to 1.45 um and rsil share 0.1 to 0.25 %: drift 0.387 % at 1.28 um,
+      0.451 % at 1.35 um; the rppd curvature leaves about 0.37 %.
+   6. Length 1.29 um: every limit met, switch sum 0.471 % (tt_rbcs, 1.08 V, 125 C).
+   7. Wider switches 75/50/25 and 30/80/80/80 um: switch sum 0.382 %, but bit 2 at -52.7 ppm/K.
+   8. Bits 3 and 2 at 25 and 40 um (kept): DNL 0.196 LSB, smallest step 0.80 LSB, bits within
+      -37.0 ppm/K, switch sum 0.382 %, drift 0.395 %.
+
+capbank injection (0.3 fC per change-over, met on the high range, low range listed)
+   Scratch copies of the capbank bench (flattened netlist, the bench's drive), high range, five
+   corners; charge at the 50 % point of the edge.
+
+   1. First drawing: -0.23 to -0.21 fC, ff_hot -0.13 fC; low range +0.23 to +0.79 fC.
+   2. Sense dummies 0.25 to 0.15 um: -0.07 to +0.02 fC, ff_hot +0.10 fC.
+   3. Sense pull-downs 0.5 to 0.3 um (kept): -0.03 to +0.03 fC, ff_hot +0.12 fC.
+   4. A faster pull-down inverter (0.6 um NMOS) to align the pull-down with the sense edge:
+      -0.21 to -0.18 fC; alignment alone moves little.
+   5. Reset dummies 0.25 to 0.3 um: -0.15 to -0.10 fC.
+   6. Range switches of 5, 20 and 40 um, or longer, or on the top plates: the low range's
+      resistive pedestal falls only as the switch widens (+2.0 fC at 5 um, +0.36 fC at 20 um,
+      +0.16 fC at 40 um), and the high-range parasitic and its leakage grow with the width
+      (+18 fF at 40 um).
+   7. The foot held at VDD on the high range (Range switch leakage on the high range): every
+      block corner and both supply ends read -0.04 to +0.01 fC on the high range. The low range
+      reads +0.45 to +0.89 fC, of which +0.44 to +0.90 fC is the range switch's resistive
+      pedestal (I_C of the seven units across its on-resistance for the whole ramp), so the
+      switches themselves add -0.04 to +0.16 fC. The pedestal counts on the low range only,
+      where 1 fC is 0.125 % of a half period and its spread over corners and supply is under
+      0.07 %; it is listed against the 0.3 fC limit.
+
+Start-up overspeed (no half period under 0.9 of the final one)
+   1. Cascode gate held at VSS while EN is low (V-I converter overshoot at enable, above). Runs
+      of 4 us after EN on the netlists of this change, code 64, EN at the end of a 10 us ramp:
+      shortest half 0.995 of the final one at ss_cold and 0.997 at ff_hot on the high range,
+      and the low range at tt starts at 1.26 times the final half period and approaches from
+      above. The startup bench prints the figures of every corner (verification notes).
+
+Start-up with EN tied to VDD
+   With EN tied, the V-I converter, the bias and the integrator come up while VDD still ramps,
+   and the preset cell released VTH at the first SENSEB edge near 0.5 V of supply, before VR
+   had come up. At ss_cold on the high range, from VTH at 0 V, VTH then fell to the clamp as VR
+   rose and the clock of unreset plates locked at 81.8 MHz (``make startup-extra CORNER=ss_cold``
+   on commit 39afae5 with the netlists of this step's iref and rtrim).
+
+   1. The release now also waits for VR: an NMOS on VR (w 1 um, l 0.5 um) against a pull-up of a
+      tenth of a bias unit holds a third input of the release gate until VR is up (integ, 59
+      transistors). At tt on the low range from VTH at 0 V the preset now holds until VR is up
+      at 6.4 us and the clock approaches from the slow side (scratch run, EN tied, 24 us). At
+      ss_cold on the high range from VTH at 0 V the detector lets go at VR near 0.37 V while
+      VDD is 0.89 V and VR is still rising towards an overshoot of 0.86 V, and the clock locks
+      again (scratch run, 14 us). At that supply the integrator cannot hold VTH, and the locked
+      state is an equilibrium of the loop at full supply too, because the unreset plates put
+      the sense nodes' mean on TAP. The ``make startup-corners`` results are in the
+      verification notes. A release that waits for the supply as well, or a latch that allows
+      no change-over before the plate reset has ended, is the next step.

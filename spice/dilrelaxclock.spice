@@ -4,9 +4,9 @@
 
 xbias VDD VSS EN nbias pbias bias
 
-xiref VDD VSS EN VREF nbias pbias vr ich it1 it2 it3 it4 iref
+xiref VDD VSS EN VREF nbias pbias vr ich it1 it2 it3 it4 drive iref
 
-xcore VDD VSS EN RANGE nbias pbias vr ich it1 it2 it3 it4
+xcore VDD VSS EN RANGE nbias pbias vr ich it1 it2 it3 it4 drive
 + steerA steerD steerB senseA senseB resetA resetB chopA chopAN chopB chopBN
 + TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] sna snb vth tap rangeOn core
 
@@ -25,6 +25,7 @@ cwire_it1 it1 VSS 5f
 cwire_it2 it2 VSS 5f
 cwire_it3 it3 VSS 5f
 cwire_it4 it4 VSS 5f
+cwire_drive drive VSS 10f
 cwire_sna sna VSS 4f
 cwire_snb snb VSS 4f
 cwire_vth vth VSS 10f

@@ -21,8 +21,8 @@ C {opin.sym} -400 -210 0 0 {name=p14 lab=SNA}
 C {opin.sym} -400 -180 0 0 {name=p15 lab=SNB}
 C {opin.sym} -400 -150 0 0 {name=p16 lab=RANGEON}
 T {bank A: one fixed unit for the high range, seven more by RANGE for the low range} 0 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA0 model=cap_cmim w=17.52e-6 l=17.52e-6 m=1 spiceprefix=X}
-T {high-range unit, about 0.47 pF, sized on the whole oscillator at tt so that the 8 MHz range sits at 8 times the 1 MHz range} 20 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA0 model=cap_cmim w=17.12e-6 l=17.12e-6 m=1 spiceprefix=X}
+T {high-range unit, about 0.45 pF, sized on the whole oscillator at tt so that the 8 MHz range sits at 8 times the 1 MHz range} 20 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=plateA}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=CA1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 1520 270 0 1 {name=l42 lab=plateA}
 C {lab_pin.sym} 1520 330 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1520 300 0 1 {name=l44 lab=VSS}
 T {bank B: the mirror image of bank A} 0 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CB0 model=cap_cmim w=17.52e-6 l=17.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CB0 model=cap_cmim w=17.12e-6 l=17.12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l45 lab=plateB}
 C {lab_pin.sym} 0 630 0 0 {name=l46 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CB1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}

@@ -28,6 +28,7 @@ C {iopin.sym} -800 -100 0 0 {name=p21 lab=IT2}
 C {iopin.sym} -800 -70 0 0 {name=p22 lab=IT3}
 C {iopin.sym} -800 -40 0 0 {name=p23 lab=IT4}
 C {ipin.sym} -800 -10 0 0 {name=p24 lab=VR}
+C {ipin.sym} -800 20 0 0 {name=p25 lab=DRIVE}
 T {transconductor A} -400 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=MPA1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l1 lab=gateA1}
@@ -213,18 +214,18 @@ C {lab_pin.sym} 1520 870 0 1 {name=l118 lab=tapB}
 C {lab_pin.sym} 1520 900 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 1520 930 0 1 {name=l120 lab=VSS}
 T {second stage} 2000 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -50 0 0 {name=MLOAD l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2380 -50 0 0 {name=l133 lab=PBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -50 0 0 {name=MLOAD l=2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -50 0 0 {name=l133 lab=DRIVE}
 C {lab_pin.sym} 2420 -80 0 1 {name=l134 lab=VDD}
 C {lab_pin.sym} 2420 -50 0 1 {name=l135 lab=VDD}
 C {lab_pin.sym} 2420 -20 0 1 {name=l136 lab=VTH}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=MGAIN l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 150 0 0 {name=MGAIN l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 150 0 0 {name=l137 lab=sum}
 C {lab_pin.sym} 2420 120 0 1 {name=l138 lab=VTH}
 C {lab_pin.sym} 2420 150 0 1 {name=l139 lab=VSS}
 C {lab_pin.sym} 2420 180 0 1 {name=l140 lab=limit}
-T {a tail copy, so the load current follows I_R} 2440 -100 0 0 0.2 0.2 {}
-T {1.8 times a mirror bottom device: sum sits about 20 mV under the idle diode at the mean and near it at each toggle, where the other pair drives its full current} 2440 100 0 0 0.2 0.2 {}
+T {4/3 of a tail on the tails' own gate, so the second stage follows I_R; from PBIAS its current rose 6 % with supply at ff 125 C} 2440 -100 0 0 0.2 0.2 {}
+T {near the mirror diode's current density, so sum keeps its distance to the idle diode from 27 C to 125 C (at 5/4 um it fell 20 mV)} 2440 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 350 0 0 {name=MLIMIT l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 350 0 0 {name=l141 lab=NBIAS}
 C {lab_pin.sym} 2420 320 0 1 {name=l142 lab=limit}

@@ -16,6 +16,7 @@ C {opin.sym} -400 20 0 0 {name=p9 lab=IT1}
 C {opin.sym} -400 60 0 0 {name=p10 lab=IT2}
 C {opin.sym} -400 100 0 0 {name=p11 lab=IT3}
 C {opin.sym} -400 140 0 0 {name=p12 lab=IT4}
+C {opin.sym} -400 180 0 0 {name=p13 lab=DRIVE}
 T {ota} -20 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {l 2u for load matching} 40 -350 0 0 0.2 0.2 {}
@@ -28,7 +29,7 @@ T {matches ML1} 280 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -330 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 260 -300 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 220 -300 0 0 {name=l7 lab=load}
-C {lab_pin.sym} 260 -270 0 1 {name=l8 lab=drive}
+C {lab_pin.sym} 260 -270 0 1 {name=l8 lab=DRIVE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MI1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {wide pair in weak inversion for gm} 40 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -190 0 1 {name=l9 lab=load}
@@ -37,7 +38,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 20 -160 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -160 0 0 {name=MI2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MI1} 280 -180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 260 -190 0 1 {name=l13 lab=drive}
+C {lab_pin.sym} 260 -190 0 1 {name=l13 lab=DRIVE}
 C {lab_pin.sym} 220 -160 0 0 {name=l14 lab=VREF}
 C {lab_pin.sym} 260 -130 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 260 -160 0 1 {name=l16 lab=VSS}
@@ -83,7 +84,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPA l=2u w=32u ng=4 m=1 model=
 T {four units, l 2u keeps the drive node light so the loop starts in about 1 us} 840 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -330 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 820 -300 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 780 -300 0 0 {name=l43 lab=drive}
+C {lab_pin.sym} 780 -300 0 0 {name=l43 lab=DRIVE}
 C {lab_pin.sym} 820 -270 0 1 {name=l44 lab=passdrain}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -160 0 0 {name=MPC l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {wide cascode, small vds in weak inversion} 840 -180 0 0 0.2 0.2 {}
@@ -95,7 +96,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MMA l=2u w=32u ng=4 m=1 model
 T {matches MPA} 1140 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -330 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1120 -300 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 1080 -300 0 0 {name=l51 lab=drive}
+C {lab_pin.sym} 1080 -300 0 0 {name=l51 lab=DRIVE}
 C {lab_pin.sym} 1120 -270 0 1 {name=l52 lab=mirrordrain}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -160 0 0 {name=MMC l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches MPC} 1140 -180 0 0 0.2 0.2 {}
@@ -107,22 +108,22 @@ T {integrator tails, each 9/32 of the pass device (0.9 uA)} 780 40 0 0 0.3 0.3 {
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 140 0 0 {name=MIT1 l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 110 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 820 140 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 780 140 0 0 {name=l59 lab=drive}
+C {lab_pin.sym} 780 140 0 0 {name=l59 lab=DRIVE}
 C {lab_pin.sym} 820 170 0 1 {name=l60 lab=IT1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 140 0 0 {name=MIT2 l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 110 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1020 140 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 980 140 0 0 {name=l63 lab=drive}
+C {lab_pin.sym} 980 140 0 0 {name=l63 lab=DRIVE}
 C {lab_pin.sym} 1020 170 0 1 {name=l64 lab=IT2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 140 0 0 {name=MIT3 l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 110 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1220 140 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 1180 140 0 0 {name=l67 lab=drive}
+C {lab_pin.sym} 1180 140 0 0 {name=l67 lab=DRIVE}
 C {lab_pin.sym} 1220 170 0 1 {name=l68 lab=IT3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 140 0 0 {name=MIT4 l=2u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 110 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1420 140 0 1 {name=l70 lab=VDD}
-C {lab_pin.sym} 1380 140 0 0 {name=l71 lab=drive}
+C {lab_pin.sym} 1380 140 0 0 {name=l71 lab=DRIVE}
 C {lab_pin.sym} 1420 170 0 1 {name=l72 lab=IT4}
 T {enable} 1380 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=MOFF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -130,7 +131,7 @@ T {drive to VDD while disabled} 1440 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -330 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 1420 -300 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 1380 -300 0 0 {name=l75 lab=EN}
-C {lab_pin.sym} 1420 -270 0 1 {name=l76 lab=drive}
+C {lab_pin.sym} 1420 -270 0 1 {name=l76 lab=DRIVE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -160 0 0 {name=MOFF2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode gate to VSS while disabled, so the cascodes conduct as soon as the pass device does;
 from VDD the 1 pF gate took microseconds to come down and VR overshot to 1.1 V} 1440 -190 0 0 0.2 0.2 {}

@@ -93,6 +93,13 @@ def resistor(name, model, x, y, top, bottom, w, l):
     label(x, y + 30, bottom)
 
 
+def capacitor(name, x, y, top, bottom, w, l):
+    lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
+                 f"{{name={name} model=cap_cmim w={w:g}e-6 l={l:g}e-6 m=1 spiceprefix=X}}")
+    label(x, y - 30, top)
+    label(x, y + 30, bottom)
+
+
 def mos(kind, name, x, y, top, gate, bottom, body, w, l, fingers=1):
     lines.append(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 "
                  f"{{name={name} l={l:g}u w={w:g}u ng={fingers} m=1 model=sg13_lv_{kind} spiceprefix=X}}")
@@ -127,6 +134,11 @@ text(-40, -120, "r_top, plain rppd")
 text(-40, -90, "PRESET sits near 2.2 V_TAP so that VTH starts above its final value")
 resistor("Rtop_1", "rppd", 0, 0, "VR", "PRESET", 0.5, rppd_length(R_ABOVE_PRESET))
 resistor("Rtop_2", "rppd", 0, 80, "PRESET", "TAP", 0.5, rppd_length(R_BELOW_PRESET))
+
+# the V-I converter's loop sees the string through VR; with the large switches moved down to VSS
+# its phase margin at ss_cold fell from 53 to 44 deg, and 1 pF at TAP brings it back
+capacitor("CTAP", -300, 300, "TAP", "VSS", 26, 26)
+text(-340, 350, "1 pF holds the V-I loop's margin and smooths the chopper's charge drawn from TAP")
 
 # string from TAP down: upper bits, fixed part, lower bits
 order = [f"bit{k}" for k in UPPER_BITS] + ["fixed"] + [f"bit{k}" for k in LOWER_BITS]

@@ -42,7 +42,7 @@ rchopbn chopbnsource chopbn 1k
 
 * bias, V-I converter and the string at code 64
 xbias vdd 0 en nbias pbias bias
-xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 iref
+xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 drive iref
 vstring vr stringtop 0
 xrtopupper stringtop preset 0 rppd w=0.5e-6 l=98.18e-6 b=0
 xrtoplower preset tapstring 0 rppd w=0.5e-6 l=147.4e-6 b=0
@@ -62,7 +62,7 @@ vtapcurrent tapmid tapstring 0
 
 xbank vdd 0 range ich steera steerd steerb sensea senseb pulla pullb reseta resetb sna snb rangeon capbank
 xinteg vddinteg 0 en nbias pbias sna snb tap preset sensea senseb pulla pullb chopa chopan chopb chopbn
-+ rangeon vth it1 it2 it3 it4 vr integ
++ rangeon vth it1 it2 it3 it4 vr drive integ
 
 * comparator input pairs as gate loads
 xloadthresholda vdd vth vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1
@@ -79,6 +79,7 @@ cwireit1 it1 0 5f
 cwireit2 it2 0 5f
 cwireit3 it3 0 5f
 cwireit4 it4 0 5f
+cwiredrive drive 0 10f
 cwiresna sna 0 4f
 cwiresnb snb 0 4f
 cwirevth vth 0 10f

@@ -9,7 +9,7 @@ Vreference vrefsource 0 {vref}
 Rreference vrefsource vref 10k
 
 Xbias vddbias 0 en nbias pbias bias
-Xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 iref
+Xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 mirrorgate iref
 Vstring vr vrload 0
 Xtrim vdd 0 vrload tap preset trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
 Vtrimhigh trimhigh 0 {vdd}

@@ -57,13 +57,13 @@ below from the netlists; this copy is from its run on the netlists of the commit
 | Cell | Function | Transistors | Budget |
 |---|---|---|---|
 | bias | beta multiplier with start-up, off while EN is low | 14 | 14 |
-| iref | V-I converter, I_R into the string, I_C and the integrator tails | 20 | 22 |
+| iref | V-I converter, I_R into the string, I_C and the integrator tails and load | 22 | 22 |
 | rtrim | R_TOP and the 7-bit trimmed R_T with its shorting switches | 21 (listed over) | 10 |
-| capbank | banks A and B, steering, sense and reset switches | 31 | 32 |
-| integ | chopped two-stage integrator, C_INT switched by RANGE, VTH preset cell, clamp | 55 | 60 |
+| capbank | banks A and B, steering, sense and reset switches, range switches on a shared foot | 29 | 32 |
+| integ | chopped two-stage integrator, C_INT switched by RANGE, VTH preset cell held until VR is up, clamp | 59 | 60 |
 | comp | continuous-time comparator, two instances | 16 each | 18 each |
 | latch | SR latch, change-over sequence, chopping clock, EN reset, CLK_OUT buffer | 50 | 50 |
-| dilrelaxclock | whole circuit | 223 | 280 |
+| dilrelaxclock | whole circuit | 227 | 280 |
 
 No standard cell is used in the analog netlist. rtrim is over its budget because a higher code
 raises R_T, so each of the seven NMOS shorting switches is driven by the inverse of its bit; it
@@ -114,6 +114,10 @@ SIGNOFF PASS is signed off. Rows not met yet stand in signoff/pending with their
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make count` | prints the transistors of every cell against its budget |
 | `make blocks` | runs every block bench at every corner, four at a time, into build/blocks/ |
+| `make crossings` | runs every block bench at the crossings of the specification's ranges, and the drift conditions at the two transistor and passive crossings, into build/crossings/ |
+| `make mismatch-drift` | trims and runs the drift conditions on 10 fixed-seed mismatch samples at tt, and the span on the same seeds with bcs and wcs passives, into build/mismatch/ |
+| `make startup-corners` | starts both ranges with EN tied to VDD at tt, ss_cold and ff_hot, from VTH at 0 V and at VDD and with comparator offsets of +10 mV and -10 mV |
+| `make heat CORNER=tt` | raises one group of blocks at a time to 125 C through each device's trise, to split the drift by block |
 
 Block benches run one at a time, for example `make block BENCH=capbank CORNER=ss_cold`. The
 longer sweeps outside CI are described in doc/verification.rst.
