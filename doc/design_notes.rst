@@ -222,6 +222,107 @@ Unbalanced sense pull-down
    until the first edge, refers the charge to the 50 % point of the edge, and runs 1.08 V, 1.2 V
    and 1.32 V.
 
+V-I loop margin after the trim string was reordered
+   With the large trim switches moved down next to VSS, the string's capacitance near TAP fell,
+   the impedance that the V-I converter's loop sees at VR stayed high up to a higher frequency,
+   and the iref_loop phase margin at ss_cold fell from 53.4 deg to 43.9 deg (47.4 deg at tt),
+   under the 45 deg row. The old and new rtrim netlists swapped one at a time under the same
+   deck put the whole change on the string. 0.25 pF, 0.5 pF and 1 pF from TAP to VSS in a copy
+   of the deck gave 46.3, 49.6 and 53.9 deg at ss_cold, so rtrim now holds a 1 pF cap_cmim from
+   TAP to VSS, which also smooths the gate charge that the chopper draws from TAP. iref_loop
+   reads 55.6 deg at tt, 54.6 deg at ss_cold and 56.0 deg at ff_hot (46.4 deg at ss_hot), and
+   the integrator's load on the mirror gate adds about 2.5 deg.
+
+High-range unit after the second stage moved to I_R
+   The high-rate offset of about +8 mV that the new second stage leaves at 27 C slowed the high
+   range: at tt, code 64, 27 C and 1.2 V the ratio of the two ranges was 7.702 (999.431 kHz and
+   7.69765 MHz, settled runs of two windows). From the last resize (17.77 um to 17.24 um moved
+   the ratio by 5.0 % for 5.9 % of area) the unit went from 17.52 um to 17.12 um, and the same
+   runs then read 1.00468 MHz and 8.01558 MHz, a ratio of 7.978. The low range moves too,
+   because the high-range unit is part of the low-range bank.
+
+What moves the ratio of the two ranges
+--------------------------------------
+
+Every term that the two ranges share cancels in f_high/f_low: R_T, the mirror ratio k and the
+capacitor model's own temperature coefficient. What is left is charge per change-over or delay
+per half period, which counts eight times more on the high range, and the integrator's offset at
+each rate. The terms, from the block benches at the block corners (verification notes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Block bench figure
+     - Ratio change over -40 C to 125 C and supply
+   * - integrator offset at 8 MHz less that at 1 MHz, 0.5 % per mV
+     - largest change from 27 C, 1.2 V: 1.62 mV (8 MHz, ss_cold), 2.83 mV (1 MHz, ff_hot)
+     - up to about 1.4 % (was 3 % to 4 %)
+   * - gate charge drawn from TAP, V_TAP lower by two thirds of its fraction of I_R
+     - 0.67 % to 1.90 % of I_R at 8 MHz
+     - up to about 0.8 % between corners, less within one
+   * - delay per half period, T0 + t_d^2/T0 with t_d the comparator delay and dead time
+     - 6.6 ns to 8.0 ns and 1.0 ns to 1.6 ns
+     - about 0.3 % (1.6 % to 2.4 % in all)
+   * - high-range parasitic
+     - 21.2 fF to 21.9 fF, +0.1 fF (tt) and +0.5 fF (ff) from 27 C to 125 C
+     - under 0.02 %
+   * - charge per change-over
+     - -0.04 fC to +0.01 fC on the high range
+     - under 0.05 %
+   * - low range's range-switch pedestal
+     - +0.44 fC to +0.90 fC
+     - under 0.07 % (low range only)
+
+A second split came from the whole oscillator itself: ``make heat CORNER=tt`` raises one group of
+blocks at a time to 125 C through each device's trise while the rest stays at 27 C, at code 64
+and 1.2 V. On commit 9c352f4 (the integrator before its second stage moved to I_R; the latch
+runs with the 1 pF at TAP) it gave, against the nominal 1.011643 MHz and 8.021467 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks at 125 C
+     - Low range
+     - High range
+     - Ratio
+   * - all
+     - -0.29 %
+     - -1.53 %
+     - -1.24 %
+   * - integ with iref and bias (the tails and second stage take their currents from them)
+     - -0.03 %
+     - -1.24 %
+     - -1.22 %
+   * - rtrim
+     - -0.20 %
+     - -0.27 %
+     - -0.07 %
+   * - capbank
+     - -0.01 %
+     - +0.10 %
+     - +0.11 %
+   * - comp
+     - 0.00 %
+     - -0.24 %
+     - -0.24 %
+   * - latch
+     - +0.05 %
+     - +0.37 %
+     - +0.32 %
+
+The parts add to -1.09 % against -1.24 % for all blocks at once. The integrator group was the
+largest term, and the second stage's move to I_R took its high-rate offset change from 27 C to
+125 C from several millivolts to under 1 mV at tt (attempts 37 to 46 below). The comparator
+group (-0.24 %, high range only) is the t_d^2/T0 term of its slower trip at 125 C. The latch
+group moves the high range the other way (+0.37 %); its two runs are the only ones made with the
+1 pF at TAP already in rtrim, and their cause was not separated further. At the transistor and
+passive crossings t_d/T0 moves further: at slow
+transistors with bcs passives the comparator is slow and the period short, and the high range
+sat 2.3 % low at 27 C, 1.2 V; at fast transistors with wcs passives it sat 2.0 % high
+(``make crossings`` on netlists before the second stage moved to I_R). A faster comparator on
+the high range, within the 60 uA row, is the lever left for that term.
+
 Attempts at missed limits
 -------------------------
 
@@ -318,6 +419,25 @@ In-loop offset of the chopped integrator at the two rates (design review finding
        sense-side share rose to 0.42 to 0.47 (``make blocks`` corners, integ bench). The row
        stays pending. The change that this points to is a second-stage load current taken from
        I_R rather than from the bias cell.
+   37. to 46. Second-stage load from I_R, in a copy of the project, high rate at 1.2 V, sweep of
+       tt 27 C and 125 C, ff -40, 27 and 125 C, ss -40, 27 and 125 C (each pair is offset and
+       toggle step in mV). MLOAD 12/2 um on the gate of iref's I_R mirror (a new port, DRIVE,
+       with no new transistor) with MGAIN 5/4 um brought the toggle step at 27 C within 2.3 mV
+       over the three processes, but it then fell 11 mV to 26 mV from 27 C to 125 C, so the
+       offset changed by up to -14.1 mV. MLIMIT at 80/2 um (no drop) was far worse (-66.5 mV
+       at ff 27 C). MGAIN 4/4 um (kept) holds the summing node 15 mV to 30 mV above the idle
+       diode, where the offset hardly depends on that distance: the change from 27 C to 125 C
+       is -0.41 (tt), -0.11 (ff) and +0.45 mV (ss), at the price of a high-rate offset of
+       +7 mV to +11 mV at 27 C. MGAIN 3.5/4 um and 4.5/4 um, MLIMIT following I_R through the
+       cascode bias, the cascode bias on DRIVE alone, and MLOAD 18/2 um with MGAIN 6/4 um
+       each drifted again by 1 mV to 7 mV. On the full integ bench at the seven block corners
+       the worst change of the high-rate offset from 27 C, 1.2 V fell from 5.98 mV to 1.62 mV
+       (ss_cold) and of the low rate from 3.84 mV to 2.83 mV (ff_hot, 125 C, 1.08 V); the two
+       supply ends agree within 0.3 mV on the high rate except at ff_cold (1.2 mV). The two
+       rates now differ by +5.4 mV to +10.2 mV at every point, which the high-range unit
+       absorbs at its mean (below), and the row that asks for 0.1 mV stays pending. A
+       whole-oscillator drift run at tt, code 64, in the same copy (benches/drift.py) moved the
+       high range by -1.0 % to +0.9 % around its 27 C value, against -3.9 % to +1.6 % before.
 
 startup_high at ss_cold
    In the CI run of commit 778b890 the high-range start-up record at ss_cold ended with two 3 us

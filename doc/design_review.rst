@@ -46,16 +46,19 @@ Findings of the plan review
      - high
      - Degeneration of 940 kohm in two long rppd halves with tails of I_R/2, so the resistor's
        own current stays a small part of each tail.
-     - integ bench, 8 MHz transient with each input device's current (runs now, outside CI). At
-       ss_cold the input device falls 53.7 % below its share, beyond the 50 % asked, and stands on
+     - integ bench, 8 MHz transient with each input device's current (runs now, outside CI). The
+       sense-side device falls to 0.41 to 0.46 of its share, beyond the 50 % asked, and stands on
        the pending list.
    * - 4
      - A second stable state: VTH at its floor, a comparator output stuck high and its bank at the
        source's compliance. Nothing leaves that state.
      - high
      - VTH is preset while EN is low and clamped near 0.1 V above VSS.
-     - ``make startup-extra`` starts from VTH at 0 V and at VDD and with EN tied to VDD (runs now,
-       outside CI).
+     - startup_low and startup_high, from power-up, after RANGE changes and after an EN toggle
+       (runs now); ``make startup-corners`` starts from VTH at 0 V and at VDD with EN tied to VDD
+       and with comparator offsets of either sign at tt, ss_cold and ff_hot (runs now, outside
+       CI). With EN tied the high range at ss_cold can still lock from VTH at 0 V, and stands on
+       the pending list.
    * - 5
      - Windows inside the loop's settling read 0.4 to 0.9 of the initial error, so the trim picks
        the wrong neighbour.
@@ -205,24 +208,27 @@ kept here with what the project did about it.
      - With EN tied to VDD the preset never acts and the clamp alone prevents the self-holding
        state, yet no bench starts that way.
      - high
-     - ``make startup-extra`` starts both ranges with EN tied to VDD, from VTH at 0 V, at VDD and
-       free. The locked startup rows still raise EN at the end of the ramp.
-     - ``make startup-extra`` (runs now, outside CI, one corner per call).
+     - The preset cell waits for VR as well as for the first change-over, so a preset released
+       while the V-I converter is still starting no longer sends VTH to the clamp at tt. The
+       locked startup rows still raise EN at the end of the ramp.
+     - ``make startup-corners`` (runs now, outside CI); the ss_cold high range from VTH at 0 V
+       still locks and stands on the pending list.
    * - 4
      - A start-up record of 35 us cannot show a miss of the 50 us limit, because its final value
        is taken from its own end.
      - medium
-     - The startup bench records 52 us (low) and 34 us (high) and ends each record with two
-       windows that must agree within 0.1 %, so a slow tail fails the run. A tail with a time
-       constant above about 20 us on the high range could still pass unseen; the high range is
-       not run past 50 us for its CPU time.
+     - The startup bench records 52 us in both ranges and ends each record with two windows that
+       must agree within 0.1 %, so a slow tail fails the run.
      - startup_low and startup_high (runs now).
    * - 5
      - Slow transistors with low R and C need a code near 113 and a VPK of 0.48 V, which leaves
        about 44 mV for the transconductor tail at -40 C and 1.08 V.
      - medium
-     - Not run yet. The locked corners pair slow transistors with high R and C.
-     - listed as pending until a crossing corner is run.
+     - ``make crossings`` runs every block bench at ss_cold, fast and hot at 1.08 V, slow
+       transistors with bcs passives and fast transistors with wcs passives, and the drift
+       conditions at the last two. Every block bench ran without a stall; the drift conditions
+       miss at both transistor and passive crossings.
+     - ``make crossings`` (runs now, outside CI); the misses stand on the pending list.
    * - 6
      - Degeneration resistors built from 648 ohm segments would add about 1,500 resistor
        instances to every transient.

@@ -72,10 +72,13 @@ Block benches
 Each leaf cell has a deck in benches/blocks/, run with ``make block BENCH=NAME CORNER=CORNER``
 into build/blocks/NAME/CORNER, and ``make blocks`` runs every deck at the seven corners of
 benches/models/. The comp, integ and latch decks sweep the supply (1.08 V, 1.2 V, 1.32 V) inside
-the deck. The figures below come from one ``make blocks`` run on the netlists of the commit that
-adds this table (the capbank decks were rerun after the last change of its high-range unit).
-They are not rows of the specification, and none of them gates CI. Every deck ran at every corner
-without a stall.
+the deck. The comp and latch figures below come from the ``make blocks`` run on the netlists of commit
+8309b20; those two cells have not changed since. The rtrim, capbank, integ and iref figures come
+from ``benches/run_block.sh`` runs at the seven block corners on the netlists of commit 4f36d71,
+made while those cells were redrawn (the capbank runs before its high-range unit went from
+17.52 um to 17.12 um, which moves C_high and the ratio but not the other figures). They are not
+rows of the specification, and none of them gates CI. Every deck ran at every corner and at
+both supply ends without a stall.
 
 .. list-table::
    :header-rows: 1
@@ -88,40 +91,47 @@ without a stall.
      - ff_cold
      - ff_hot
    * - iref
-     - I_R (uA)
-     - 3.195
-     - 2.938
-     -
-     -
-     - 3.462
+     - V-I loop phase margin, benches/iref_loop.sp (deg)
+     - 55.6
+     - 54.6
+     - 46.4
+     - 52.7
+     - 56.0
    * - rtrim
-     - worst DNL (LSB)
-     - 0.55
-     - 0.18
-     -
-     -
-     - 3.96
+     - worst DNL over -40, 27 and 125 C, 1.08 V and 1.32 V (LSB)
+     - 0.109
+     - 0.109
+     - 0.109
+     - 0.196
+     - 0.196
    * - rtrim
      - resistor drift, worst of bcs, typical and wcs (%)
-     - 0.46
-     - 0.37
-     -
-     -
-     - 1.32
+     - 0.378
+     - 0.381
+     - 0.381
+     - 0.395
+     - 0.395
+   * - rtrim
+     - worst bit temperature coefficient against the fixed part (ppm/K)
+     - -18.8
+     - -12.8
+     - -12.8
+     - -37.0
+     - -37.0
    * - capbank
-     - C_high, C_low (fF), their ratio
-     - 485, 3976, 8.19
-     - 531, 4370, 8.22
-     - 532, 4372, 8.22
-     - 439, 3582, 8.16
-     - 443, 3589, 8.11
+     - high-range parasitic, 1.08 V / 1.32 V (fF)
+     - 21.44 / 21.27
+     - 21.88 / 21.55
+     - 21.74 / 21.55
+     - 21.38 / 21.22
+     - 21.72 / 21.62
    * - capbank
-     - charge injected per change-over, high and low range (fC)
-     - -0.32, 0.27
-     - -0.35, 0.43
-     - -0.33, 0.67
-     - -0.35, 0.10
-     - 0.19, 0.41
+     - charge per change-over at 1.08 V, high range, and low range with its range-switch part (fC)
+     - -0.03, +0.68 (+0.70)
+     - -0.04, +0.70 (+0.74)
+     - -0.04, +0.86 (+0.90)
+     - -0.02, +0.55 (+0.57)
+     - -0.01, +0.89 (+0.74)
    * - comp
      - delay, worst over supply and VTH, low and high range (ns)
      - 23.4, 7.59
@@ -144,49 +154,49 @@ without a stall.
      - 2.00, 4.18
      - 1.35, 4.61
    * - integ
-     - in-loop offset at the 1 MHz and 8 MHz rates, 1.08 V (mV)
-     - -2.42, -0.59
-     - -3.04, -2.33
-     - +0.68, +7.68
-     - -3.47, -4.77
-     - -7.67, -13.19
+     - in-loop offset at 1 MHz / 8 MHz, at 27 C and 1.2 V on the corner's process (mV)
+     - +1.17 / +8.98
+     - +0.51 / +7.18
+     - +0.51 / +7.18
+     - +2.95 / +11.15
+     - +2.95 / +11.15
    * - integ
-     - the same at 1.32 V (mV)
-     - -2.03, +0.62
-     - -2.48, -1.16
-     - +1.71, +10.39
-     - -2.95, -2.83
-     - -3.43, -5.44
+     - largest change of that offset at the corner's temperature, 1.08 V or 1.32 V (mV)
+     - -0.08 / -0.12
+     - -0.69 / -1.62
+     - +0.53 / +0.56
+     - -1.00 / +1.46
+     - +2.83 / +0.07
    * - integ
      - current drawn from TAP at 8 MHz, fraction of I_R, 1.08 V / 1.32 V (%)
-     - 0.95 / 1.30
-     - 0.78 / 0.99
-     - 0.83 / 1.09
-     - 1.10 / 1.59
-     - 1.67 / 2.14
+     - 0.83 / 1.14
+     - 0.67 / 0.85
+     - 0.79 / 1.05
+     - 1.02 / 1.39
+     - 1.54 / 1.90
    * - integ
-     - least tail VDS above VDSsat over the ramp, 1 MHz / 8 MHz rate, 1.08 V (mV)
-     - 154 / 197
-     - 107 / 144
-     - 143 / 186
-     - 191 / 236
-     - 228 / 279
+     - least tail VDS above VDSsat over the ramp, both rates and supplies (mV)
+     - 96
+     - 59
+     - 70
+     - 142
+     - 154
    * - integ
-     - sense-side input device over its tail share during its own ramp, 8 MHz, 1.08 V
-     - 0.42 to 1.05
-     - 0.43 to 1.04
-     -
-     -
-     - 0.42 to 1.05
+     - sense-side input device over its tail share during its own ramp, 8 MHz
+     - 0.44 to 1.12
+     - 0.45 to 1.15
+     - 0.46 to 1.14
+     - 0.41 to 1.12
+     - 0.42 to 1.11
 
-The tt_rbcs and tt_rwcs runs of every deck are in build/blocks/ of that run and sit between the
-columns above. The integrator bench holds VTH at 0.38 V with a servo on TAP and takes the
-offset as the mean of SNA + SNB - TAP over two pairs of periods. Its two rates differ by up to
-8.67 mV (ss_hot, 1.32 V) against the 0.1 mV of design review finding 17, and the current drawn
-from TAP spreads by more than the chopper row of the error budget allows; both stand on the
-pending list with the attempts in the design notes. The rtrim DNL and drift at ff_hot and the
-injected charge over 0.3 fC are open findings of the first cut and stand on the pending list.
-The ff_hot rtrim run prints r3_cmc warnings that a resistor's voltage is above its vmax.
+The rtrim corners share their process, resistor and capacitor corner in pairs (ss_cold with
+ss_hot, ff_cold with ff_hot), and the deck sweeps temperature itself, so each pair reads the same.
+The integrator bench holds VTH at 0.38 V with a servo on TAP and takes the offset as the mean of
+SNA + SNB - TAP over two pairs of periods. Its two rates differ by +5.4 mV to +10.2 mV against the
+0.1 mV of design review finding 17, the current drawn from TAP spreads by more than the chopper
+row of the error budget allows, the sense-side device falls below half its share, and the low
+range's charge per change-over is over 0.3 fC; these stand on the pending list with the attempts
+in the design notes.
 
 Sensitivity runs
 ----------------

@@ -30,7 +30,7 @@ cpullb pullb 0 6f
 crangeon rangeon 0 5f
 
 * bare units charged in the measurement windows, for the parasitic
-xunithigh unithigh 0 cap_cmim w=17.52e-6 l=17.52e-6 m=1
+xunithigh unithigh 0 cap_cmim w=17.12e-6 l=17.12e-6 m=1
 xunitlow unitlow 0 cap_cmim w=18.2e-6 l=18.2e-6 m=1
 iunithigh 0 unithigh pwl(0 0 {t0+2*period} 0 {t0+2*period+edge} 3.2u {t0+2.4*period} 3.2u {t0+2.4*period+edge} 0)
 iunitlow 0 unitlow pwl(0 0 {t0+2*period} 0 {t0+2*period+edge} 3.2u {t0+2.4*period} 3.2u {t0+2.4*period+edge} 0)
