@@ -76,8 +76,8 @@ mismatch-drift: netlists
 	  echo span tt_rwcs_mismatch $$seed; done | \
 	  xargs -P $(JOBS) -L 1 sh -c 'name=$$0-$$1-$$2; DILRELAX_CORNER=$$1 DILRELAX_SEED=$$2 \
 	    DILRELAX_DIR=build/mismatch/$$name python3 -m benches.$$0 > build/mismatch/$$name.txt 2>&1; \
-	    echo "mismatch-drift: $$name exit $$?"'
-	@grep -H -E '^(code|cover_pct|error_[a-z0-9_]+_pct) = ' build/mismatch/*.txt
+	    status=$$?; echo "mismatch-drift: $$name exit $$status"; exit $$status'; status=$$?; \
+	  grep -H -E '^(code|cover_pct|error_[a-z0-9_]+_pct) = ' build/mismatch/*.txt; exit $$status
 
 # block benches at the crossings of the specification's ranges, then the drift conditions at the
 # two transistor and passive crossings
@@ -89,7 +89,7 @@ crossings: netlists
 	  xargs -P $(JOBS) -L 1 sh -c 'name=$$1-$$2; if [ $$0 = block ]; then \
 	    benches/run_block.sh benches/blocks/$$1.sp $$2 > build/crossings/$$name.txt 2>&1; else \
 	    DILRELAX_CORNER=$$2 DILRELAX_DIR=build/crossings/$$name python3 -m benches.drift \
-	    > build/crossings/$$name.txt 2>&1; fi; echo "crossings: $$name exit $$?"'
+	    > build/crossings/$$name.txt 2>&1; fi; status=$$?; echo "crossings: $$name exit $$status"; exit $$status'
 
 # start-up with EN tied to VDD, from VTH at 0 V and at VDD, with and without comparator offsets
 STARTUP_CORNERS = tt ss_cold ff_hot

@@ -350,6 +350,11 @@ drift_low and drift_high
       -4.32 %, and at ss_cold, -40 C and 1.08 V the high range holds a 12 ns clock after start-up.
       The integ bench's offsets still move by several millivolts with temperature and supply
       (attempts on finding 17 above), which is the largest term left.
+   3. The V-I converter's start from the slow side, the trim switches next to VSS, the range
+      switches on a foot held at VDD, the integrator's second stage on I_R, 1 pF at TAP and the
+      high-range unit at 17.12 um (this circuit). In the CI run of commit 4f36d71 drift_low is
+      -0.98 % at its worst (ss_cold, 125 C, 1.32 V) and drift_high +1.51 % (ss_cold, -40 C,
+      1.32 V); both rows are met at every corner and condition (verification notes).
 
 In-loop offset of the chopped integrator at the two rates (design review finding 17)
    The integ block bench holds VTH at 0.38 V with a servo on TAP and reads the offset as the mean
@@ -515,7 +520,9 @@ Start-up overspeed (no half period under 0.9 of the final one)
       of 4 us after EN on the netlists of this change, code 64, EN at the end of a 10 us ramp:
       shortest half 0.995 of the final one at ss_cold and 0.997 at ff_hot on the high range,
       and the low range at tt starts at 1.26 times the final half period and approaches from
-      above. The startup bench prints the figures of every corner (verification notes).
+      above. In the CI run of commit 4f36d71 the startup bench reads 0.9947 or more at tt,
+      ss_cold and ff_hot after power-up, after RANGE changes in both directions and after an EN
+      toggle, so the limit of 0.9 is met (verification notes).
 
 Start-up with EN tied to VDD
    With EN tied, the V-I converter, the bias and the integrator come up while VDD still ramps,
@@ -532,6 +539,20 @@ Start-up with EN tied to VDD
       VDD is 0.89 V and VR is still rising towards an overshoot of 0.86 V, and the clock locks
       again (scratch run, 14 us). At that supply the integrator cannot hold VTH, and the locked
       state is an equilibrium of the loop at full supply too, because the unreset plates put
-      the sense nodes' mean on TAP. The ``make startup-corners`` results are in the
-      verification notes. A release that waits for the supply as well, or a latch that allows
-      no change-over before the plate reset has ended, is the next step.
+      the sense nodes' mean on TAP.
+   2. The integrator's second stage on I_R and 1 pF at TAP (commit 4f36d71, made for drift and
+      for the V-I loop's margin). ``make startup-corners`` on that commit: every EN-tied start
+      came up and none locked, the ss_cold high range from VTH at 0 V included (9.78 us, no
+      half period under 0.996 of the final one after the ramp). Five records end less than
+      0.1 % settled (ss_cold low range, and the high range from VTH at VDD), which stays on the
+      pending list (verification notes).
+
+CI time with the longer start-up records
+   The startup bench now records 52 us of the high range (about 1,300 s of CPU at 24.7 s per
+   simulated microsecond) and restarts after RANGE changes and an EN toggle. Signoff starts it
+   about 22 minutes into a run, and while every core is busy its low-range record waits for the
+   high-range one (in_parallel starts the second transient only on an idle core), so the
+   startup bench ends last. The CI run of commit 4f36d71 took 52 min 45 s, with outside runs
+   sharing the machine at nice 19, and the run of commit 8f6b88d, with nothing beside it, took
+   41 min 50 s, within the 45 minutes of the plan but over the 30-minute aim. Starting both
+   records of the bench at once, whatever the load, is the change to try next.

@@ -242,42 +242,81 @@ section:
      - 986944 (-0.004 %)
      - 7844558 (-0.015 %)
 
-``make startup-extra CORNER=tt`` ramps VDD over 10 us with EN tied to VDD through 1 kohm, so that
-neither the reset nor the preset acts, once from the circuit's own state and once each with VTH
-forced by ``.ic`` to 0 V and to VDD. Time counts from the start of the ramp. From
-build/variants/startup-extra-tt.txt:
+``make startup-corners`` runs ``make startup-extra`` at tt, ss_cold and ff_hot. Each run ramps
+VDD over 10 us with EN tied to VDD through 1 kohm, with VTH forced by ``.ic`` to 0 V or to VDD,
+and from VTH at 0 V once more with both comparators' inputs offset by +10 mV and by -10 mV (a
+source in series with the VTH-side input device in the run's own copy of the comparator
+netlist). A record of 32 us (low range) or 16 us (high range) must end in two windows of whole
+periods that agree within 0.1 %. Time counts from the start of the ramp, and the shortest half
+period is given during the ramp and after it, against the final one. From
+build/variants/startup-extra-CORNER.txt of a run on commit 4f36d71, stopped when the last CI run
+began (the ff_hot runs not listed did not run):
 
 .. list-table::
    :header-rows: 1
 
-   * - Start
-     - Low range, within 1 % (us)
-     - High range, within 1 % (us)
-   * - EN tied to VDD
-     - 16.19
-     - 13.37
-   * - EN tied to VDD, VTH at 0 V
-     - 16.19
-     - 13.37
-   * - EN tied to VDD, VTH at VDD
-     - 14.69
-     - see below
+   * - Corner, start
+     - Low range
+     - High range
+   * - tt, VTH at 0 V
+     - 14.35 us; 1.131 / 0.999
+     - 7.66 us; 0.930 / 0.997
+   * - tt, VTH at VDD
+     - 14.35 us; 1.131 / 0.999
+     - not settled, last windows 0.489 % apart
+   * - tt, VTH at 0 V, offset +10 mV / -10 mV
+     - 14.45 / 14.24 us; 1.141, 1.122 / 0.999
+     - 7.86 / 7.58 us; 0.945, 0.917 / 0.997
+   * - ss_cold, VTH at 0 V
+     - not settled, 0.187 %
+     - 9.78 us; 1.003 / 0.996
+   * - ss_cold, VTH at VDD
+     - not settled, 0.211 %
+     - not settled, 1.800 %
+   * - ss_cold, VTH at 0 V, offset +10 mV / -10 mV
+     - not settled, 0.194 % / 0.180 %
+     - 9.99 / 9.72 us; 1.005, 1.002 / 0.996
+   * - ff_hot, VTH at 0 V / at VDD
+     - 10.76 / 10.98 us; 1.020, 0.667 / 0.999, 0.986
+     - not run
 
-These runs cover the typical corner only, with no comparator offset added. The other corners and
-offsets of either sign are not run yet and stand on the pending list.
+Every start came up, and none locked into the clock of unreset plates that the ss_cold high
+range held from VTH at 0 V before the integrator's second stage moved to I_R and TAP got its
+1 pF (81.8 MHz in a run on commit 39afae5 with this step's iref and rtrim, design notes). Five
+records end less than 0.1 % settled, all at ss_cold or from VTH at VDD, so the slow tail after
+an EN-tied start is listed on the pending list (startup_en_tied); the startup bench, which raises
+EN at the end of the ramp, ends settled at every corner.
+
+``make crossings`` ran every block bench at ss_cold, ff_hot_low (ff, bcs passives, 125 C,
+1.08 V), ss_bcs_cold (ss, bcs passives, -40 C, 1.08 V) and ff_wcs_hot (ff, wcs passives, 125 C,
+1.32 V) on commit 4f36d71, into build/crossings/. Every deck ran without a stall. The integrator
+tails keep 45 mV over VDSsat at ss_bcs_cold (low rate, 1.08 V), below the 50 mV asked; the other
+figures stay within the ranges of the block table above. The drift conditions at the two
+transistor and passive crossings were stopped when the last CI run began, after their trim at
+27 C: ss_bcs_cold trims to code 111 with the high range at +0.13 %, and ff_wcs_hot to code 28
+with the high range at -1.03 %. The conditions at -40 C and 125 C did not run on this commit.
+
+``make mismatch-drift`` was started on commit 4f36d71 and stopped before any sample ended, so
+the trimmed drift and the span with bcs and wcs passives have no mismatch result yet.
 
 Figures of the CI run
 ---------------------
 
-The run is ``bash .ci/run`` on a fresh clone of commit 2df366c with an empty HOME, on 8 cores,
-made on 2026-12-26. It took 38 min 13 s of wall time and ended 'SIGNOFF FAIL': the spec section
-passed 12 of 22 items in 2180 s, and loop_phase_margin read 0 deg at ss_cold, so the planted
-swap fault could not be judged. Both were then put on the pending list (commit 8309b20) with
-the reason in the design notes, and ``bash .ci/run`` on a fresh clone of commit 8309b20 then
-passed in 28 min 16 s with 'SIGNOFF OPEN' (spec 12 of 22 items passed, every other item on the
-pending list). The tables list the figures each bench printed in its run folder
-(build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that clone). Every figure comes from the
-schematic netlists.
+The runs are ``bash .ci/run`` on fresh clones with an empty HOME, on 8 cores, made on
+2026-12-26. The run of commit 4f36d71 (52 min 45 s, with make crossings, make startup-corners
+and, for its first 23 minutes, make mismatch-drift running beside it at nice 19) ended 'SIGNOFF
+FAIL': 8 of the 10 mismatch runs of the span bench exited with signal 15, because the command
+that stopped make mismatch-drift matched every process running the span bench, the CI's own
+included. In that run the drift rows were met, so they could no longer stand on the pending
+list, where a row with nothing failing under it is itself a failure; commit 8f6b88d took them
+off and changed nothing else that a bench reads. Its run took 41 min 50 s and ended 'SIGNOFF
+OPEN' (spec 15 of 22 items passed in 2470 s, every other item on the pending list; faults and
+lock passed). The figures in the tables are those of the run of 4f36d71; the run of 8f6b88d
+printed the same figures in every run folder of trim, function, startup, supply, error_loop,
+iref_loop, jitter and pushing (compared line by line), and its span runs are the ones given.
+The tables list
+what each bench printed in its run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that
+clone). Every figure comes from the schematic netlists.
 
 .. list-table:: Trim bench, error from the target (%) and offset_mv
    :header-rows: 1
@@ -288,50 +327,55 @@ schematic netlists.
      - High range
      - offset_mv
    * - tt, 27 C, 1.2 V
-     - 67
-     - +0.13
-     - -0.02
-     - -2.46
+     - 65
+     - +0.01
+     - -0.23
+     - +0.88
    * - tt, -40 C, 1.08 V / 1.32 V
-     - 67
-     - +0.44 / +0.19
-     - +1.70 / +1.50
-     - -3.41 / -3.03
+     - 65
+     - +0.08 / +0.01
+     - +0.45 / +0.76
+     - +0.19 / +0.43
    * - tt, 125 C, 1.08 V / 1.32 V
-     - 67
-     - -0.19 / -1.46
-     - -2.45 / -4.32
-     - -1.86 / -0.18
+     - 65
+     - -0.73 / -0.86
+     - -1.23 / -1.20
+     - +2.32 / +2.23
    * - ss_cold, 27 C, 1.2 V
-     - 33
-     - -0.22
-     - -0.41
-     - -1.80
+     - 31
+     - +0.09
+     - +0.33
+     - +0.76
    * - ss_cold, -40 C, 1.08 V / 1.32 V
-     - 33
-     - +0.34 / +0.11
-     - +933 (clock of unreset plates) / +1.50
-     - -3.00 / -2.56
+     - 31
+     - +0.32 / +0.20
+     - +1.35 / +1.51
+     - +0.06 / +0.34
    * - ss_cold, 125 C, 1.08 V / 1.32 V
-     - 33
-     - -1.77 / -2.51
-     - -4.66 / -5.92
-     - +0.50 / +1.48
+     - 31
+     - -0.79 / -0.98
+     - -1.22 / -1.28
+     - +1.99 / +2.06
    * - ff_hot, 27 C, 1.2 V
-     - 113
-     - +0.14
-     - +0.19
-     - -3.93
+     - 109
+     - +0.13
+     - -0.58
+     - +1.29
    * - ff_hot, -40 C, 1.08 V / 1.32 V
-     - 113
-     - +0.12 / -0.40
-     - +1.34 / +0.77
-     - -4.25 / -3.63
+     - 109
+     - -0.06 / +0.03
+     - -0.63 / +0.19
+     - +0.85 / +0.65
    * - ff_hot, 125 C, 1.08 V / 1.32 V
-     - 113
-     - +1.13 / -1.50
-     - -1.62 / -5.22
-     - -5.39 / -1.64
+     - 109
+     - +0.12 / +0.04
+     - -1.01 / -1.02
+     - +2.03 / +1.53
+
+drift_low is met with -0.98 % at its worst (ss_cold, 125 C, 1.32 V) against +-2.5 %, and
+drift_high with +1.51 % (ss_cold, -40 C, 1.32 V) against +-3.5 %. offset_mv still moves by about
+2 mV between -40 C and 125 C at each corner, against the +-0.4 mV asked of it, and stays on the
+pending list.
 
 .. list-table:: Other benches
    :header-rows: 1
@@ -341,51 +385,52 @@ schematic netlists.
      - ss_cold
      - ff_hot
    * - function, duty (%); alternation of successive periods, worst range (%)
-     - 50.16; 0.0035
-     - 49.90; 3.78 (high range not settled)
-     - 50.15; 0.0034
+     - 50.16; 0.015
+     - 50.21; 0.017
+     - 50.15; 0.006
    * - function, f_high over f_low at code 64
-     - 7.991
-     - 7.560
-     - 7.790
+     - 7.980
+     - 8.171
+     - 7.883
    * - span, cover (%)
-     - 21.3; 21.0 to 23.3 over the 10 mismatch samples
-     - 22.0
-     - 4.6
+     - 20.8; 20.46 to 22.69 over the 10 mismatch samples (run of 8f6b88d)
+     - 19.4
+     - 6.2
    * - startup, within 1 % of final, low and high range (us)
-     - 15.97, 11.61
-     - 19.15, 13.43
-     - 13.78, 11.54
-   * - startup, shortest half period after EN over the final one, low and high range
-     - 0.156, 0.997
-     - 0.071, 0.196
-     - 0.768, 0.997
+     - 17.09, 11.36
+     - 17.10, 11.41
+     - 16.04, 11.20
+   * - startup, shortest half period after EN over the final one: power-up low, power-up high,
+       restart into low after RANGE, restart into high after RANGE, EN toggle on the high range
+     - 0.9995, 0.9968, 1.0006, 0.9968, 0.9968
+     - 0.9994, 0.9957, 1.0006, 0.9958, 0.9958
+     - 0.9995, 0.9962, 0.9997, 0.9947, 0.9960
    * - pushing, low range (%/V, stretch)
-     - 1.88
-     - 0.57
-     - 4.95
-   * - error_loop, phase margin, low and high range (deg)
-     - 74.2, 69.7
-     - 72.5, none (VTH at 0.133 V)
-     - 74.0, 70.1
+     - 0.147
+     - 0.314
+     - 0.140
+   * - error_loop, phase margin (deg)
+     - 77.4
+     - 77.8
+     - 78.4
    * - iref_loop, phase margin (deg)
-     - 55.1
-     - 53.4
-     - 56.5
+     - 57.0
+     - 56.2
+     - 57.3
    * - jitter, estimate (% rms, stretch)
-     - 0.144
-     - 0.159
-     - 0.161
+     - 0.140
+     - 0.152
+     - 0.164
    * - supply, low and high range (uA)
-     - 14.81, 21.94
+     - 15.00, 21.84
      -
      -
 
 The jitter estimate treats the chopped first stage as free of flicker noise below the chopping
 frequency (half the clock rate): there its input noise is taken at its density at the chopping
-frequency. The figure above is from that treatment.
+frequency. Pushing is now under its 0.5 %/V stretch limit at all three corners.
 
-.. list-table:: CPU time per bench in that run, beside the estimate from its run lengths
+.. list-table:: CPU time per bench in the run of 8f6b88d, beside the estimate from its run lengths
    :header-rows: 1
 
    * - Bench
@@ -396,70 +441,67 @@ frequency. The figure above is from that treatment.
      - Estimate (s)
    * - bias_start
      - 6
-     - 5
-     - 1
+     - 6
+     - 2
      - decks
-     -
+     - 
    * - error_loop
      - 3
-     - 409
-     - 154
-     - 70 / 13
-     - 699
+     - 554
+     - 197
+     - 70 / 16
+     - 773
    * - function
      - 3
-     - 536
-     - 207
+     - 530
+     - 183
      - 58 / 12
-     - 608
+     - 598
    * - iref_loop
      - 3
+     - 2
      - 1
-     - 0
      - decks
-     -
+     - 
    * - jitter
      - 3
-     - 31
-     - 13
+     - 38
+     - 14
      - decks
-     -
+     - 
    * - pushing
      - 3
-     - 327
-     - 120
-     - 113 / 0
-     - 597
+     - 421
+     - 145
+     - 116 / 0
+     - 615
    * - span
      - 13
-     - 3087
-     - 254
+     - 4137
+     - 384
      - 475 / 87
      - 4662
    * - startup
      - 3
-     - 1578
-     - 552
-     - 156 / 102
-     - 3346
+     - 3849
+     - 1351
+     - 192 / 195
+     - 5834
    * - supply
      - 1
-     - 119
-     - 119
+     - 177
+     - 177
      - 19 / 4
      - 196
    * - trim
      - 15
-     - 7518
-     - 991
-     - 1212 / 78
-     - 8364
+     - 7061
+     - 560
+     - 1306 / 78
+     - 8860
 
 The estimate is 5.3 s of CPU per simulated microsecond on the low range and 24.7 s on the high
-range, from one function transient of each range at tt and code 64 with the 2 ns maximum step
-(18.8 us and 3.9 us, 99 s and 97 s, run side by side while other runs shared the machine). The
-benches used 13,600 s against an estimate of 18,500 s. The difference was not analysed; the
-calibration runs shared the machine with other runs. Before the 2 ns step, the same
-transients cost 2.2 s and 11.7 s per microsecond (5 ns step), and the first CI attempt of the
-new circuit (commit ef6e5f0, stopped at 51 min) spent most of its time in one high-range
-start-up run at ss_cold that held a 12 ns clock (design notes).
+range (scripts/cpu_times.py). The benches used 16,775 s against an estimate of 21,538 s. The
+startup bench grew from 1,578 s to 3,849 s with its 52 us high-range records and the restarts,
+and its longest run (1,351 s, a high-range record with its restart into the low range) ended
+last, about 42 minutes into the run (design notes, CI time with the longer start-up records).
