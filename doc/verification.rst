@@ -296,8 +296,13 @@ transistor and passive crossings were stopped when the last CI run began, after 
 27 C: ss_bcs_cold trims to code 111 with the high range at +0.13 %, and ff_wcs_hot to code 28
 with the high range at -1.03 %. The conditions at -40 C and 125 C did not run on this commit.
 
-``make mismatch-drift`` was started on commit 4f36d71 and stopped before any sample ended, so
-the trimmed drift and the span with bcs and wcs passives have no mismatch result yet.
+After the last CI run the drift conditions at the two crossings and on mismatch seeds 1 and 2
+at tt ran on commit 9d7f41c (the circuit of 4f36d71) with ``python3 -m benches.drift``, the
+command that the two make targets run, into build/crossings/ and build/mismatch/. ss_bcs_cold
+(code 111) stays within +1.22 % on both ranges. ff_wcs_hot (code 28) reads -2.84 % on the low
+range and -3.86 % on the high range at 125 C, 1.32 V, beyond the drift limits, and stays on the
+pending list. Seeds 1 and 2 (codes 62 and 60) stay within +1.27 %. The other eight seeds and the
+span with bcs and wcs passives did not run.
 
 Figures of the CI run
 ---------------------
