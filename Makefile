@@ -7,11 +7,11 @@ NETLISTS = $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNER ?= tt
 
-.PHONY: all netlists run test pytest signoff block blocks count clean
+.PHONY: all netlists layout run test pytest signoff block blocks count clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/core/core.spice
 
 # xschem needs a ~/.xschem folder even in batch mode
 build/netlist/%.spice: xschem/%.sch
@@ -20,6 +20,23 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  --netlist_path build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+
+# the timing core as one cell: its schematic for lvs, and its layout drawn by Magic
+# the core's schematic for lvs leaves out the estimated wire loads that the schematic simulations carry
+build/core/core.spice: spice/core.spice build/netlist/rtrim.spice build/netlist/capbank.spice build/netlist/integ.spice
+	@mkdir -p build/core
+	grep -h -v '^cwire' $^ > $@
+
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+build/layout/core.gds: layout/core.tcl layout/extblock.py build/core/core.spice
+	@rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || \
+	  { tail -20 build/layout.log; exit 1; }
+	@grep -q '^core: ' build/layout.log || { tail -20 build/layout.log; exit 1; }
+	@grep '^core: ' build/layout.log
+	python3 layout/extblock.py $@
+
+layout: build/layout/core.gds
 
 xschem/rtrim.sch: xschem/rtrim_gen.py
 	python3 xschem/rtrim_gen.py
@@ -54,10 +71,17 @@ blocks: netlists
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/dilrelaxclock.toml
+# the drawn core alone, then the whole circuit with the core as drawn; both run before the status counts
+signoff: netlists layout
+	@status=0; signoff run signoff/core.toml || status=1; \
+	  signoff run signoff/dilrelaxclock.toml || status=1; exit $$status
 
-test: netlists pytest signoff
+# the kit's LU.b and wide-metal spacing rules, on the drawn timing core
+.PHONY: rulecheck
+rulecheck: layout
+	python3 scripts/rulecheck.py build/layout/core.gds core
+
+test: netlists layout pytest rulecheck signoff
 	@cat signoff/pending
 
 clean:

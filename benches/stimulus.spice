@@ -28,5 +28,4 @@ rtrim0 trimsource0 trim0 1k
 xdut vdd 0 vref en range trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk_out dilrelaxclock
 cload clk_out 0 50f
 
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/dilrelaxclock.spice

@@ -119,6 +119,9 @@ class Bench:
         else:
             for cell in sorted((ROOT / "build/netlist").glob("*.spice")):
                 lines.append(f".include {self.overrides.get(cell.stem, cell)}")
+        # the timing core as drawn and extracted where a run outside signoff names one, else its schematic
+        core = os.environ.get("DILRELAX_CORE") if self.netlist is None else None
+        lines.append(f".include {core or ROOT / 'spice/core.spice'}")
         return lines
 
     def stimulus(self, conditions):

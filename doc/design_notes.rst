@@ -241,6 +241,72 @@ High-range unit after the second stage moved to I_R
    runs then read 1.00468 MHz and 8.01558 MHz, a ratio of 7.978. The low range moves too,
    because the high-range unit is part of the low-range bank.
 
+The drawn core
+--------------
+
+layout/core.tcl draws core in Magic from the three block netlists: each row is its own cell,
+every terminal drops on Metal2 to a Metal3 track in the channel above or below its row, and a
+net on more than one channel climbs a Metal4 spine. The runs below are ``make layout``, ``signoff
+run signoff/core.toml`` and function or core benches on the netlist that ``signoff extract``
+writes (outside signoff through DILRELAX_CORE).
+
+rppd without EXTBlock
+   Magic writes rppd with no EXTBlock (111/0), and lvs then found no rppd at all. layout/extblock.py
+   adds it in each resistor's own cell (the resistor poly grown by 0.18 um, Magic's own rule for
+   rsil), and joins neighbours in the top cell where they come closer than 0.31 um (EXTB.b).
+
+Resistor widths on a 5 nm grid
+   The extracted netlist keeps widths to 10 nm, so the string's last segments (0.515, 0.555 and
+   0.665 um) came back as 0.52, 0.56 and 0.67 um and merged in series with their neighbours, and
+   lvs found 16 rppd against 17. rtrim_gen.py now rounds widths to 10 nm. The rtrim bench is
+   unchanged to 0.01 % (function bench at tt, 8.01536 MHz and 1.00434 MHz against 8.01533 MHz and
+   1.00441 MHz in the CI run of commit 8f6b88d).
+
+CINTLOW wider than one MIM unit
+   The kit's cap_cmim is at most 30 um on a side and CINTLOW was 34.1 um. It is now two units of
+   24.11 um in parallel in the schematic too, because lvs compares area and perimeter.
+
+Wiring on the integrator's gates
+   With every spine at the right edge of the cell, each track ran the whole width of its channel:
+   the transconductor gates carried about 120 fF each, the TAP-side gate drew that charge from
+   TAP at every change-over, TAP sat at 0.152 V instead of 0.199 V on the high range at tt, and
+   the high range ran at 9.32 MHz against 7.73 MHz on the schematic (code 64, tt). Each spine now
+   stands just right of its own net's terminals, so the gates carry 9 to 16 fF.
+
+Switching lines beside the integrator's current nodes
+   SENSEB ran beside drainB1 (12 fF) and PULLB beside mirrorB (11 fF), and successive high-range
+   periods differed by 11 %. Bank plates, sense nodes and the integrator's analog nodes are now
+   quiet nets: a free track on each side and a VSS spine on each side of their own spine. The
+   couplings to switching lines fell to 3.8 fF at most and the alternation to 1.0 % (tt, code 64),
+   against 0.3 % in the plan. Most of what is left is wiring that differs between the A and B
+   sides, because the router does not mirror the two halves.
+
+Floating bottom plates on the high range
+   The first extraction ran the high range at 5.03 MHz against 8.02 MHz (tt, code 64). The seven
+   switched units' bottom plates float on the high range, so everything on them appears in series
+   with 3.5 pF on the plate: their own Metal5 plates (4.8 fF each in Magic's extraction of one
+   unit) and their wiring. In the layout as committed bottomA carries 174 fF and plateA 129 fF
+   (extracted wiring and plate parasitics, most of it to VSS), and the core bench reads 719 fF to
+   808 fF of high-range bank against 423 fF to 510 fF on the schematic. That is a non-MIM share
+   of about 0.4 of the bank, against about 0.05 on the schematic, and every 0.1 of it spreads the
+   ratio of the two ranges by 1 % over the MIM corners (+-10 %). The attempts are below (drawn
+   core in the models configuration).
+
+LU.b beyond reach of the row's ties
+   With the string's shorting switches drawn as 25 um fingers, the top of each channel lay more
+   than 20 um from the ties at the row's foot; scripts/rulecheck.py found five places, which the
+   kit's deck passes because its LU.b only asks that an N+ area touch the grown ties somewhere.
+   Every finger is now at most 12 um, as in the schematic's own finger counts.
+
+Shoot-through between the TAP switch and its pull-down
+   On the extracted core TAP fell by 45 mV at each change-over and recovered over about 60 ns:
+   the TAP switch (gate SENSEA) closes before the tap pull-down (gate PULLA, through the capbank's
+   inverter and the pull line's wiring) opens. Pull-line inverters of 2.4/1.2 um and tap
+   pull-downs of 0.15 um cut the dip to 12 mV, and moved the extracted high range by 14 %; the
+   schematic shows the same overlap at about 4 mV. Both changes were taken back with the foot
+   arrangement, because each moves the ratio that the high-range unit is tuned to, and the
+   overlap is listed with the integrator's TAP current.
+
 What moves the ratio of the two ranges
 --------------------------------------
 
@@ -355,6 +421,28 @@ drift_low and drift_high
       high-range unit at 17.12 um (this circuit). In the CI run of commit 4f36d71 drift_low is
       -0.98 % at its worst (ss_cold, 125 C, 1.32 V) and drift_high +1.51 % (ss_cold, -40 C,
       1.32 V); both rows are met at every corner and condition (verification notes).
+
+Drawn core in the models configuration (locked rows on the extracted core)
+   Function bench at code 64 on the netlist that signoff extract writes, against the schematic's
+   8.02 MHz and 1.004 MHz at tt.
+
+   1. Every spine at the right edge of the cell: 5.03 MHz and 0.942 MHz; the plates carried 271 fF
+      of wiring and the transconductor gates about 120 fF each.
+   2. Spines beside their own terminals, quiet nets with free tracks and VSS shields, the
+      high-range units' top plates brought out towards their switches: the high range still
+      runs at 4.07 MHz at tt, 3.85 MHz at ss_cold and 4.50 MHz at ff_hot (low range 0.970, 0.829
+      and 1.130 MHz), with 174 fF on the floating bottom plates.
+   3. The range switch moved between the plate and the seven units (w 20 um, l 0.5 um), their
+      bottom plates at VSS, and a pull-down holding the units at VSS on the high range: the high
+      bank's wiring fell to 35 fF and, with the units resized to 16.97 um and the high-range unit
+      tuned, the extracted core ran at 8.10 MHz and 1.007 MHz at tt (ratio 8.04), but the capbank
+      bench read 108 fF of high-range parasitic at ff_hot (30 fF at tt and ss_cold), the off
+      switch's subthreshold leakage at ff and 125 C. The foot arrangement was restored.
+
+   The core stays on its schematic in the models configuration, listed as pending. The next
+   step is a range switch that is off with its gate below both channel ends on the high range
+   and that does not float a wired network on the plate, or a Metal5 and TopMetal1 plate
+   wiring for the array that keeps the floating network under about 40 fF.
 
 In-loop offset of the chopped integrator at the two rates (design review finding 17)
    The integ block bench holds VTH at 0.38 V with a servo on TAP and reads the offset as the mean

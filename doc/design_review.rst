@@ -155,7 +155,9 @@ Findings of the plan review
      - medium
      - Counted as a capacitance ratio and absorbed by the high-range unit; its spread is budgeted.
      - integ bench: mean current drawn from TAP as a fraction of I_R at 8 MHz at every corner
-       (``make blocks``, outside CI).
+       (``make blocks``, outside CI). On the extracted core TAP also dips by 45 mV at each
+       change-over, where the TAP switch and the tap pull-down overlap (design notes, runs outside
+       CI); listed with the TAP current.
    * - 19
      - The transistor ceiling and the CPU lever of the plan could not both hold.
      - medium

@@ -2,7 +2,8 @@ Verification
 ============
 
 The oscillator is verified on the schematic netlists of its seven leaf cells, with junction areas
-computed by the kit's device subcircuits and estimated wire loads on the nets between blocks. Every
+computed by the kit's device subcircuits and estimated wire loads on the nets between blocks. The
+timing core is also drawn, checked and extracted on its own (section Drawn core). Every
 locked row of the specification is simulated by ``signoff run`` in CI. Runs outside the rows are
 make targets, and their results are recorded below with the commit and command that made them.
 
@@ -303,6 +304,75 @@ command that the two make targets run, into build/crossings/ and build/mismatch/
 range and -3.86 % on the high range at 125 C, 1.32 V, beyond the drift limits, and stays on the
 pending list. Seeds 1 and 2 (codes 62 and 60) stay within +1.27 %. The other eight seeds and the
 span with bcs and wcs passives did not run.
+
+Drawn core
+----------
+
+``make layout`` runs layout/core.tcl in Magic and adds the rppd EXTBlock (layout/extblock.py);
+it writes build/layout/core.gds (130 um by 550 um; signoff gives 71,636 um2). Its
+own configuration, signoff/core.toml (kind analog), holds drc, lvs and pex on core alone, the
+core bench at the three corners, and the wrong-bank fault. ``make rulecheck`` measures LU.b and
+the wide-metal spacing rules with scripts/rulecheck.py, whose tests (tests/test_rulecheck.py)
+draw a passing and a failing case of each rule at run time.
+
+The figures below are from runs on the working tree of the landing that adds the layout, on
+2026-12-26: ``signoff run signoff/core.toml``, ``make rulecheck``, ``signoff sim
+signoff/core.toml core --corner CORNER`` with and without ``--schematic``, and the function
+bench run as ``DILRELAX_CORE=build/extracted/core.spice python3 -m benches.function`` at each
+corner (netlist from ``signoff extract signoff/core.toml core``).
+
+.. list-table:: Drawn core
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc (kit's KLayout deck), lvs (Magic and netgen)
+     - pass, pass
+   * - rulecheck: LU.b, Metal1 to Metal5 wide-metal spacing, TopMetal2
+     - 0 violations each; no TopMetal2 drawn
+   * - wrong-bank fault (one bank A unit on plate B)
+     - caught by lvs
+   * - extracted netlist
+     - 163 MOS devices (fingers apart), 179 resistor segments, 3,212 capacitors, 3.5 pF of wiring
+
+.. list-table:: Core and function benches, schematic against extracted core
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - core bench, high-range bank A (fF), schematic; extracted
+     - 465; 763
+     - 510; 808
+     - 423; 719
+   * - core bench, injection at the change-over, worse bank (fC), schematic; extracted
+     - -0.37; -22.8
+     - -0.30; -21.8
+     - -0.13; -23.0
+   * - function, f_high at code 64 (MHz), schematic; extracted
+     - 8.015; 4.073
+     - 6.933; 3.849
+     - 9.366; 4.501
+   * - function, f_low at code 64 (MHz), schematic; extracted
+     - 1.0043; 0.9701
+     - 0.8485; 0.8293
+     - 1.1880; 1.1302
+
+scripts/rulecheck.py derives N+ and the ties as the kit's DRC deck does (N+ is Activ under
+neither pSD nor nSD:block, outside NWell and PWell:block), and asks of a tie a contact under Metal1
+as well. It checks every part of an N+ area against a round 20 um reach, where the kit's LU.b only
+flags an area that no grown tie touches at all; with 25 um fingers on the string's switches it
+found five places that the kit's deck passed (design notes). Its wide-metal checks run unshielded,
+because the kit's shielded check misses two wide lines facing each other: two 1 um Metal1 lines
+0.20 um apart over 2 um gave no M1.e marker in ``klayout -b`` (flat and deep), while a narrow
+neighbour at the same space gave one. The tests pass (19 of them, ``python3 -m pytest -q
+tests/test_rulecheck.py``).
+
+The extracted core's high range runs at about half its frequency because the switched units'
+bottom plates float on that range (design notes), so the locked rows stay on the schematic core
+and the core is listed as pending. The extracted function runs took 366 s to 378 s of CPU against
+201 s to 217 s on the schematic.
 
 Figures of the CI run
 ---------------------

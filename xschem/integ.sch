@@ -236,7 +236,11 @@ T {integrating capacitor, 2 pF low range, 0.25 pF high range} 2800 -200 0 0 0.3 
 C {sg13g2_pr/cap_cmim.sym} 2900 0 0 0 {name=CINT model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 0 {name=l145 lab=sum}
 C {lab_pin.sym} 2900 30 0 0 {name=l146 lab=VTH}
-C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=CINTLOW model=cap_cmim w=34.1e-6 l=34.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=CINTLOW1 model=cap_cmim w=24.11e-6 l=24.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3300 0 0 0 {name=CINTLOW2 model=cap_cmim w=24.11e-6 l=24.11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -30 0 0 {name=l416 lab=switched}
+C {lab_pin.sym} 3300 30 0 0 {name=l417 lab=VTH}
+T {two halves of 1.75 pF, each within the 30 um side of one MIM unit} 3300 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3100 -30 0 0 {name=l147 lab=switched}
 C {lab_pin.sym} 3100 30 0 0 {name=l148 lab=VTH}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 250 0 0 {name=MRANGE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

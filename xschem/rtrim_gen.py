@@ -42,7 +42,8 @@ def rppd_width(target, l, grid=round):
             low = middle
         else:
             high = middle
-    return grid(low / 0.005) * 0.005
+    # 10 nm steps, the precision of an extracted netlist, so that lvs sees the same widths
+    return round(grid(low / 0.01) * 0.01, 2)
 
 
 def rppd_length(target, w=0.5):
@@ -110,7 +111,7 @@ def mos(kind, name, x, y, top, gate, bottom, body, w, l, fingers=1):
 
 
 def split_widths(total, n, l):
-    # n - 1 equal segments on the 5 nm grid, the last one takes up the rounding
+    # n - 1 equal segments on the 10 nm grid, the last one takes up the rounding
     width = rppd_width(total / n, l, math.floor)
     rest = total - (n - 1) * rppd_ohm(width, l)
     return [width] * (n - 1) + [rppd_width(rest, l)]

@@ -69,6 +69,23 @@ No standard cell is used in the analog netlist. rtrim is over its budget because
 raises R_T, so each of the seven NMOS shorting switches is driven by the inverse of its bit; it
 stays in signoff/pending.
 
+## Layout
+
+The timing core (rtrim, capbank and integ) is drawn as one cell, core, by layout/core.tcl in
+Magic, from the three blocks' netlists. Each row of devices is its own cell, and the wiring runs
+on Metal2 to Metal4 in channels between the rows. The sixteen bank units sit in a 4 x 4
+common-centroid array inside a ring of dummy units, the trimmed string has a dummy segment at each
+end, each transconductor's input pair is a cross-coupled quad of half devices, and every row has
+its substrate or well ties. `make layout` writes build/layout/core.gds; signoff/core.toml checks
+it (drc, lvs, extraction and the core bench), and `make rulecheck` measures LU.b and the wide-metal
+spacing rules on it. doc/core_layout.png is the layout, drawn by layout/render.py.
+
+![core layout](doc/core_layout.png)
+
+The drawn core passes drc and lvs, but its extraction runs the high range at about half its
+frequency (doc/verification.rst, section Drawn core), so the locked rows below still run on the
+schematic core and the core is listed in signoff/pending.
+
 ## Results
 
 <!-- results table: written by scripts/results_table.py -->
@@ -104,15 +121,17 @@ Figures of the CI run of commit 8f6b88d (bash .ci/run on a fresh clone, 2026-12-
 
 ## Use
 
-The project needs xschem, ngspice, Python 3 with NumPy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT` and `signoff`, the sign-off command of this workplace. Only a run whose verdict is
+The project needs xschem, ngspice, Magic, KLayout with its Python module, Python 3 with NumPy and
+pytest, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this workplace. Only a run whose verdict is
 SIGNOFF PASS is signed off. Rows not met yet stand in signoff/pending with their figures.
 
 | Command | What it does |
 |---|---|
 | `make run` | netlists every cell and simulates the whole oscillator at the typical corner, code 64, on both ranges, printing a line per step, the two frequencies, the alternation of successive periods and the duty cycle |
-| `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending |
+| `make test` | draws the core, runs the Python tests and the rule check, then `signoff run` on every configuration in signoff/ (core, then dilrelaxclock), and prints signoff/pending |
 | `make count` | prints the transistors of every cell against its budget |
+| `make layout` | draws the timing core in Magic into build/layout/core.gds |
+| `make rulecheck` | measures LU.b and the wide-metal spacing rules on the drawn core |
 | `make blocks` | runs every block bench at every corner, four at a time, into build/blocks/ |
 | `make crossings` | runs every block bench at the crossings of the specification's ranges, and the drift conditions at the two transistor and passive crossings, into build/crossings/ |
 | `make mismatch-drift` | trims and runs the drift conditions on 10 fixed-seed mismatch samples at tt, and the span on the same seeds with bcs and wcs passives, into build/mismatch/ |
