@@ -439,10 +439,14 @@ Drawn core in the models configuration (locked rows on the extracted core)
       bench read 108 fF of high-range parasitic at ff_hot (30 fF at tt and ss_cold), the off
       switch's subthreshold leakage at ff and 125 C. The foot arrangement was restored.
 
-   The core stays on its schematic in the models configuration, listed as pending. The next
-   step is a range switch that is off with its gate below both channel ends on the high range
-   and that does not float a wired network on the plate, or a Metal5 and TopMetal1 plate
-   wiring for the array that keeps the floating network under about 40 fF.
+   The core stays on its schematic in the models configuration, listed as pending. Any switch on
+   the plate that must conduct I_C on the low range leaks at ff and 125 C once it is off with one
+   channel end at VSS, and any network that floats on the plate adds its whole capacitance. The
+   next drawing gives the seven units a plate of their own, charged from ICH through a stack of
+   two NMOS (RANGEON next to ICH, the steering line next to the units) and reset with their bank,
+   in parallel with the fixed unit's own switches, with the conductances in the ratio of the
+   capacitances so that both plates ramp together. Each switch then stays small, no node floats
+   on the high range, and the capbank counts 31 transistors against its 32.
 
 In-loop offset of the chopped integrator at the two rates (design review finding 17)
    The integ block bench holds VTH at 0.38 V with a servo on TAP and reads the offset as the mean

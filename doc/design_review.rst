@@ -196,9 +196,11 @@ kept here with what the project did about it.
      - The tails of each transconductor are identical mirrors of the same drive, and the load is a
        replica-biased mirror with long channels. The systematic offset left is 3.4 mV (tt), 2.6 mV
        (ss_cold) and 6.2 mV (ff_hot) at the input, from the integrator bench, which is itself a
-       drift larger than the budget. Mismatch on the trimmed drift and on the span at the bcs and
-       wcs corners is not run yet, and chopping the two branches is not built.
-     - trim_span_mismatch (runs now); mismatch on drift (later, listed as pending).
+       drift larger than the budget. Both transconductors are now chopped, and mismatch runs on the
+       trimmed drift and on the span at the bcs and wcs passive corners.
+     - trim_span_mismatch (runs now, in CI); ``make mismatch-drift`` on ten fixed seeds, outside
+       CI: every seed within -1.55 % (low) and -2.27 % (high) over temperature and supply, span
+       5.27 % at least (verification notes, run on commit f4fa1f0).
    * - 2
      - The multi-bit count crosses from the oscillator clock into the reference clock bit by bit,
        and can be read torn while the counter still runs.

@@ -297,13 +297,78 @@ transistor and passive crossings were stopped when the last CI run began, after 
 27 C: ss_bcs_cold trims to code 111 with the high range at +0.13 %, and ff_wcs_hot to code 28
 with the high range at -1.03 %. The conditions at -40 C and 125 C did not run on this commit.
 
-After the last CI run the drift conditions at the two crossings and on mismatch seeds 1 and 2
+After the CI run of 8f6b88d the drift conditions at the two crossings and on mismatch seeds 1 and 2
 at tt ran on commit 9d7f41c (the circuit of 4f36d71) with ``python3 -m benches.drift``, the
 command that the two make targets run, into build/crossings/ and build/mismatch/. ss_bcs_cold
 (code 111) stays within +1.22 % on both ranges. ff_wcs_hot (code 28) reads -2.84 % on the low
 range and -3.86 % on the high range at 125 C, 1.32 V, beyond the drift limits, and stays on the
-pending list. Seeds 1 and 2 (codes 62 and 60) stay within +1.27 %. The other eight seeds and the
-span with bcs and wcs passives did not run.
+pending list. Seeds 1 and 2 (codes 62 and 60) stay within +1.27 %.
+
+``make mismatch-drift JOBS=8`` then ran whole on commit f4fa1f0 (36 min 26 s, 30 runs, every one
+exit 0, into build/mismatch/). Every seed's drift conditions stay within the rows' limits, and the
+span with either passive corner covers every process spread.
+
+.. list-table:: make mismatch-drift on commit f4fa1f0, tt with fixed-seed mismatch
+   :header-rows: 1
+
+   * - Seed
+     - Code at 27 C
+     - Error at 27 C, 1.2 V, low; high (%)
+     - Drift over -40 C to 125 C and 1.08 V to 1.32 V, low; high (%)
+     - Span cover, bcs; wcs passives (%)
+   * - 1
+     - 62
+     - +0.20; +0.38
+     - -0.36 to +0.25; -0.21 to +1.28
+     - 6.64; 17.50
+   * - 2
+     - 60
+     - +0.04; -0.27
+     - -0.43 to -0.25; -0.96 to +0.30
+     - 7.83; 15.31
+   * - 3
+     - 65
+     - -0.04; +0.21
+     - -0.87 to +0.22; -0.85 to +1.42
+     - 5.40; 18.97
+   * - 4
+     - 65
+     - +0.09; +0.02
+     - -0.73 to +0.34; -0.78 to +1.12
+     - 5.49; 18.28
+   * - 5
+     - 61
+     - +0.02; -0.52
+     - -0.90 to -0.04; -1.42 to +0.24
+     - 7.32; 15.01
+   * - 6
+     - 64
+     - -0.07; -0.12
+     - -0.92 to +0.09; -1.21 to +0.97
+     - 6.06; 17.44
+   * - 7
+     - 67
+     - -0.21; -0.69
+     - -1.55 to +0.12; -2.27 to +0.61
+     - 5.27; 18.08
+   * - 8
+     - 64
+     - -0.05; +0.07
+     - -0.93 to +0.15; -1.00 to +1.21
+     - 5.75; 18.07
+   * - 9
+     - 63
+     - -0.13; -0.21
+     - -0.84 to -0.08; -0.92 to +0.70
+     - 6.40; 17.11
+   * - 10
+     - 63
+     - -0.20; +0.21
+     - -0.45 to -0.31; +0.75 to +0.99
+     - 6.15; 17.59
+
+The worst drift is seed 7: -1.55 % on the low range and -2.27 % on the high range, against +-2.5 %
+and +-3.5 %. The narrowest span is 5.27 % (seed 7, bcs passives).
 
 Drawn core
 ----------
@@ -389,7 +454,13 @@ OPEN' (spec 15 of 22 items passed in 2470 s, every other item on the pending lis
 lock passed). The figures in the tables are those of the run of 4f36d71; the run of 8f6b88d
 printed the same figures in every run folder of trim, function, startup, supply, error_loop,
 iref_loop, jitter and pushing (compared line by line), and its span runs are the ones given.
-The tables list
+The run of commit f4fa1f0, which adds the drawn core (42 min 39 s, empty HOME), ended 'SIGNOFF
+OPEN' for both configurations: core with drc, lvs, pex, lock and the wrong-bank fault passed and
+core_injection open, and dilrelaxclock with spec 15 of 22 items passed in 2488 s, faults and lock
+passed. Its rows moved by at most 0.015 % from the run of 8f6b88d, through the string's widths on
+a 10 nm grid and CINTLOW in two units: freq_low_trimmed +0.137 %, freq_high_trimmed -0.569 %,
+drift_low -0.994 %, drift_high +1.501 %, trim_span_mismatch 20.50 %, loop phase margin 77.5 deg,
+with the same codes (65, 31 and 109). The tables list
 what each bench printed in its run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that
 clone). Every figure comes from the schematic netlists.
 
@@ -505,7 +576,7 @@ The jitter estimate treats the chopped first stage as free of flicker noise belo
 frequency (half the clock rate): there its input noise is taken at its density at the chopping
 frequency. Pushing is now under its 0.5 %/V stretch limit at all three corners.
 
-.. list-table:: CPU time per bench in the run of 8f6b88d, beside the estimate from its run lengths
+.. list-table:: CPU time per bench in the run of f4fa1f0, beside the estimate from its run lengths
    :header-rows: 1
 
    * - Bench
@@ -516,20 +587,20 @@ frequency. Pushing is now under its 0.5 %/V stretch limit at all three corners.
      - Estimate (s)
    * - bias_start
      - 6
-     - 6
-     - 2
+     - 8
+     - 3
      - decks
      - 
    * - error_loop
      - 3
-     - 554
-     - 197
+     - 550
+     - 198
      - 70 / 16
      - 773
    * - function
      - 3
-     - 530
-     - 183
+     - 536
+     - 184
      - 58 / 12
      - 598
    * - iref_loop
@@ -540,43 +611,44 @@ frequency. Pushing is now under its 0.5 %/V stretch limit at all three corners.
      - 
    * - jitter
      - 3
-     - 38
-     - 14
+     - 44
+     - 18
      - decks
      - 
    * - pushing
      - 3
-     - 421
-     - 145
+     - 382
+     - 133
      - 116 / 0
      - 615
    * - span
      - 13
-     - 4137
-     - 384
+     - 4682
+     - 401
      - 475 / 87
      - 4662
    * - startup
      - 3
-     - 3849
-     - 1351
+     - 3905
+     - 1396
      - 192 / 195
      - 5834
    * - supply
      - 1
-     - 177
-     - 177
+     - 195
+     - 195
      - 19 / 4
      - 196
    * - trim
      - 15
-     - 7061
-     - 560
+     - 6805
+     - 568
      - 1306 / 78
      - 8860
 
 The estimate is 5.3 s of CPU per simulated microsecond on the low range and 24.7 s on the high
-range (scripts/cpu_times.py). The benches used 16,775 s against an estimate of 21,538 s. The
+range (scripts/cpu_times.py). The benches used 17,109 s against an estimate of 21,538 s (16,775 s
+in the run of 8f6b88d). The drawn core adds about a minute (layout, rule check, core.toml). The
 startup bench grew from 1,578 s to 3,849 s with its 52 us high-range records and the restarts,
-and its longest run (1,351 s, a high-range record with its restart into the low range) ended
-last, about 42 minutes into the run (design notes, CI time with the longer start-up records).
+and its longest run (1,396 s in the run of f4fa1f0, a high-range record with its restart into the
+low range) ended last, about 42 minutes into the run (design notes, CI time with the longer start-up records).

@@ -142,7 +142,6 @@ proc place {name generator x y args} {
 # terminals: {net x y direction}, a metal2 drop from x y to the row's channel above (up) or below (down)
 
 set terminals {}
-set row_instances {}
 
 # rectangles whose x ranges overlap are one strip or one pad
 proc group_by_x {rects} {
@@ -585,8 +584,6 @@ proc segments {key count} {
     for {set i 1} {$i <= $count} {incr i} { lappend items [list segment $key $i $count] }
     return $items
 }
-
-proc halves {key} { return [list [list part $key 1 2] [list part $key 2 2]] }
 
 proc keys {prefix names} { return [lmap name $names {string cat $prefix $name}] }
 
