@@ -21,8 +21,8 @@ build/netlist/%.spice: xschem/%.sch
 	  --netlist_path build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
 
-# the timing core as one cell: its schematic for lvs, and its layout drawn by Magic
-# the core's schematic for lvs leaves out the estimated wire loads that the schematic simulations carry
+# the timing core as one cell: its schematic for lvs, without the estimated wire loads that the
+# schematic simulations carry, and its layout drawn by Magic
 build/core/core.spice: spice/core.spice build/netlist/rtrim.spice build/netlist/capbank.spice build/netlist/integ.spice
 	@mkdir -p build/core
 	grep -h -v '^cwire' $^ > $@
@@ -71,7 +71,7 @@ blocks: netlists
 pytest: netlists
 	python3 -m pytest -q tests
 
-# the drawn core alone, then the whole circuit with the core as drawn; both run before the status counts
+# the drawn core alone, then the whole circuit; both run before the status counts
 signoff: netlists layout
 	@status=0; signoff run signoff/core.toml || status=1; \
 	  signoff run signoff/dilrelaxclock.toml || status=1; exit $$status

@@ -128,6 +128,12 @@ proc cell_shapes {def} {
     return [list $outline $shapes $labels]
 }
 
+# the upper right corner of a cell placed with its outline's lower left at x y
+proc extent {x y outline} {
+    lassign $outline x1 y1 x2 y2
+    return [list [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+}
+
 # places one generated cell with its outline's lower left at x y; returns the offset to parent units
 proc place {name generator x y args} {
     box values $x $y $x $y
@@ -191,7 +197,7 @@ proc mos {name model nets params x y nf} {
         lassign $pad x1 y1 x2 y2
         lappend ::terminals [list [lindex $nets 1] [expr {($x1 + $x2) / 2}] $y2 up]
     }
-    return [list [expr {$x + [lindex $outline 2] - [lindex $outline 0]}] [expr {$y + [lindex $outline 3] - [lindex $outline 1]}]]
+    return [extent $x $y $outline]
 }
 
 # a poly resistor segment; each net goes to the end that meets the previous segment's same net
@@ -216,10 +222,10 @@ proc resistor {name nets w l x y {generator rppd}} {
     lassign $end(R2) xc yc
     rect metal2 [expr {$xc - 20}] [expr {$yc - 50}] [expr {$xc + 20}] $yc
     lappend ::terminals [list $bottom $xc [expr {$yc - 50}] down]
-    return [list [expr {$x + [lindex $outline 2] - [lindex $outline 0]}] [expr {$y + [lindex $outline 3] - [lindex $outline 1]}]]
+    return [extent $x $y $outline]
 }
 
-# a MIM unit with both plates brought down to metal2: the top plate above the unit, the bottom below
+# one square of each contact layer given, centred on xc yc
 proc via_stack {xc yc layers} {
     foreach layer $layers {
         set half [expr {$layer eq "via5" ? 70 : 60}]
@@ -354,7 +360,7 @@ proc draw_row {index items} {
 }
 
 # channel tracks by the left-edge rule: a net takes the lowest track free over its span, and a
-# quiet net (a bank plate or sense node) also keeps the tracks beside it free
+# quiet net also keeps the tracks beside it free
 proc assign_tracks {spans} {
     set ends {}
     set track [dict create]
@@ -406,23 +412,18 @@ proc build {rows} {
         incr index
     }
 
-    # nets on more than one channel, and ports, get a metal4 spine
+    # nets on more than one channel, and ports, get a metal4 spine; each spine stands just right of
+    # its own net's terminals, so that tracks stay short, and a quiet net keeps 2 um from the rest
     set channels [dict create]
-    foreach row $drawn_rows {
-        foreach terminal [lindex $row 2] {
-            dict set channels [lindex $terminal 0] "[lindex $row 0]/[lindex $terminal 3]" 1
-        }
-    }
-    set spines [dict create]
-    # each spine stands just right of its own net's terminals, so that tracks stay short; a quiet
-    # net keeps 2 um from its neighbours
     set reach [dict create]
     foreach row $drawn_rows {
         foreach terminal [lindex $row 2] {
-            lassign $terminal net tx
+            lassign $terminal net tx ty direction
+            dict set channels $net "[lindex $row 0]/$direction" 1
             if {![dict exists $reach $net] || [dict get $reach $net] < $tx} { dict set reach $net $tx }
         }
     }
+    set spines [dict create]
     set spined {}
     foreach net [dict keys $channels] {
         if {[dict size [dict get $channels $net]] > 1 || $net in $ports} { lappend spined $net }

@@ -28,14 +28,14 @@ def main(path):
         block = (grown.sized(155).sized(-155) - region["extblock"]).merged()
         cell.shapes(layout.layer(*EXTBLOCK)).insert(block)
         count += bodies.count()
+    if not count:
+        sys.exit(f"{path}: no rppd body found")
 
     # neighbouring resistors' blocks joined where they come closer than 0.31 um
     top = layout.top_cell()
     index = layout.layer(*EXTBLOCK)
     every = db.Region(top.begin_shapes_rec(index))
     top.shapes(index).insert((every.sized(155).sized(-155) - every).merged())
-    if not count:
-        sys.exit(f"{path}: no rppd body found")
     layout.write(path)
     print(f"{path}: EXTBlock over {count} rppd bodies")
 
