@@ -31,7 +31,7 @@ xbias vdd 0 en nbias pbias bias
 xiref vdd 0 en vref nbias pbias vr ich it1 it2 it3 it4 drive iref
 xrtrim vdd 0 vr tap preset trim6 trim5 trim4 trim3 trim2 trim1 trim0 rtrim
 xinteg vdd 0 en nbias pbias sna platenb tap preset sensea senseb pulla pullb chopa chopan chopb chopbn
-+ rangeon vth it1 it2 it3 it4 vr drive integ
++ rangeon vth it1 it2 it3 it4 vr drive range integ
 
 * bank A charging, bank B in reset, so transconductor B idles with both gates at VSS
 vhigh high 0 {vdd}

@@ -8,7 +8,7 @@ import numpy as np
 from dilrelax.errors import MeasurementError
 from benches.startup import SETTLED as SETTLED_CHANGE
 from benches.startup import TOLERANCE
-from dilrelax.oscillator import (ROOT, SETTLE, WINDOW_PERIODS, Conditions, SimulationError, corner_header,
+from dilrelax.oscillator import (ROOT, SETTLE, WINDOW_PERIODS, Conditions, SimulationError,
                                  corner_value, settled_run, windowed_run)
 from dilrelax.waveform import crossings, read_table, settle_time, shortest_half
 
@@ -17,10 +17,12 @@ JOBS = int(os.environ.get("DILRELAX_JOBS", "4"))
 LATCH = ROOT / "build/netlist/latch.spice"
 COMP = ROOT / "build/netlist/comp.spice"
 
-STARTUP = {0: 32e-6, 1: 16e-6}
+# EN-tied records run past the 50 us limit, as the startup bench's do
+STARTUP = {0: 52e-6, 1: 52e-6}
 RAMP = 10e-6
-# heated-block runs: the blocks named are raised to HOT through each device's trise, the rest stay at the
-# corner's own temperature
+# heated-block runs start from 27 C at every corner, hot corners included: the blocks named are raised to
+# HOT through each device's trise while the rest stay at BASE
+BASE = 27.0
 HOT = 125.0
 
 
@@ -50,17 +52,10 @@ def comparator_offset(volts):
     return {"comp": text}
 
 
-def corner_temperature():
-    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", corner_header()[0].read_text(), re.M)
-    if match is None:
-        raise SimulationError(f"{corner_header()[0]} sets no .temp")
-    return float(match.group(1))
-
-
 def heated(cells):
     """Netlist copies in which every transistor and resistor of the cells runs at HOT."""
-    rise = HOT - corner_temperature()
-    pattern = re.compile(r"^(X.*\b(?:sg13_lv_nmos|sg13_lv_pmos|rppd|rsil)\b.*)$", re.M)
+    rise = HOT - BASE
+    pattern = re.compile(r"^(X.*\b(?:sg13_lv_nmos|sg13_lv_pmos|rppd|rsil|rhigh)\b.*)$", re.M)
     overrides = {}
     for cell in cells:
         text, count = pattern.subn(rf"\1 trise={rise:g}", (ROOT / f"build/netlist/{cell}.spice").read_text())
@@ -132,15 +127,15 @@ def groups():
             ("reset_early", "settled", latch_variant([("RLATEA", 0.05), ("RLATEB", 0.05)])),
         ],
         "heat": [
-            ("nominal", "settled", {}),
+            ("nominal", "settled", ({}, BASE)),
             ("all_hot", "settled", ({}, HOT)),
             # the integrator's tails and second stage take their currents from iref and bias, so the
             # three are heated together
-            ("integ_iref_bias_hot", "settled", heated(["integ", "iref", "bias"])),
-            ("rtrim_hot", "settled", heated(["rtrim"])),
-            ("capbank_hot", "settled", heated(["capbank"])),
-            ("comp_hot", "settled", heated(["comp"])),
-            ("latch_hot", "settled", heated(["latch"])),
+            ("integ_iref_bias_hot", "settled", (heated(["integ", "iref", "bias"]), BASE)),
+            ("rtrim_hot", "settled", (heated(["rtrim"]), BASE)),
+            ("capbank_hot", "settled", (heated(["capbank"]), BASE)),
+            ("comp_hot", "settled", (heated(["comp"]), BASE)),
+            ("latch_hot", "settled", (heated(["latch"]), BASE)),
         ],
         "startup-extra": [
             ("en_tied_vth_low", "startup", ([".ic v(xdut.vth)=0"], {})),

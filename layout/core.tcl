@@ -658,7 +658,7 @@ set integ_n [list ptap xinteg.xmna1 xinteg.xmna2 xinteg.xmnb2 xinteg.xmnb1 ptap 
 set degeneration [list {dummyr 0.5 59} {*}[segments xinteg.xrda1 12] {*}[segments xinteg.xrda2 12] \
     {*}[segments xinteg.xrdb1 12] {*}[segments xinteg.xrdb2 12] {dummyr 0.5 59}]
 set switches [list ptap {*}[keys xinteg.xmca {1 2 3 4 5 6 7 8}] ptap {*}[keys xinteg.xmcb {1 2 3 4 5 6 7 8}] ptap \
-    {*}[keys xinteg. {xmta1 xmta2 xmtb1 xmtb2 xmrange}] ptap xinteg.xmclamp xinteg.xmclampdiode ptap \
+    {*}[keys xinteg. {xmta1 xmta2 xmtb1 xmtb2 xmrange xmhold}] ptap xinteg.xmclamp xinteg.xmclampdiode ptap \
     {*}[keys xinteg. {xmr3 xmr4 xmr6 xmreadyn xmenn xms3 xms4 xmpresetn xmbalance}] ptap]
 set bank_n [list ptap xcapbank.xmfn ptap xcapbank.xmra xcapbank.xmrb ptap \
     {*}[keys xcapbank. {xmdsta xmsta xmstd xmstb xmdstb}] ptap \

@@ -9,7 +9,7 @@ xcapbank VDD VSS RANGE ICH STEERA STEERD STEERB SENSEA SENSEB pullA pullB
 + RESETA RESETB SNA SNB RANGEON capbank
 
 xinteg VDD VSS EN NBIAS PBIAS SNA SNB TAP preset SENSEA SENSEB pullA pullB
-+ CHOPA CHOPAN CHOPB CHOPBN RANGEON VTH IT1 IT2 IT3 IT4 VR DRIVE integ
++ CHOPA CHOPAN CHOPB CHOPBN RANGEON VTH IT1 IT2 IT3 IT4 VR DRIVE RANGE integ
 
 * estimated wire loads inside the core
 cwire_pullA pullA VSS 5f

@@ -29,6 +29,7 @@ C {iopin.sym} -800 -70 0 0 {name=p22 lab=IT3}
 C {iopin.sym} -800 -40 0 0 {name=p23 lab=IT4}
 C {ipin.sym} -800 -10 0 0 {name=p24 lab=VR}
 C {ipin.sym} -800 20 0 0 {name=p25 lab=DRIVE}
+C {ipin.sym} -800 50 0 0 {name=p26 lab=RANGE}
 T {transconductor A} -400 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 0 0 0 {name=MPA1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -220 0 0 0 {name=l1 lab=gateA1}
@@ -249,6 +250,12 @@ C {lab_pin.sym} 3120 220 0 1 {name=l150 lab=switched}
 C {lab_pin.sym} 3120 250 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 3120 280 0 1 {name=l152 lab=sum}
 T {static, RANGE changes only while EN is low} 3140 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 250 0 0 {name=MHOLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 250 0 0 {name=lMHOLDg lab=RANGE}
+C {lab_pin.sym} 3520 220 0 1 {name=lMHOLDd lab=switched}
+C {lab_pin.sym} 3520 250 0 1 {name=lMHOLDb lab=VSS}
+C {lab_pin.sym} 3520 280 0 1 {name=lMHOLDs lab=VTH}
+T {holds the switched section's free plate on VTH on the high range. Left floating it followed VTH below VSS after a start from VTH at VDD and leaked into sum through MRANGE, 0.35 % of the high range for tens of us} 3540 200 0 0 0.2 0.2 {}
 T {clamp, VTH kept above 0.1 V} 2000 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 750 0 0 {name=MCLAMPBIAS l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 750 0 0 {name=l153 lab=PBIAS}

@@ -60,9 +60,13 @@ cintegral servosum 0 1
 bshift tap tapmid v={servo}*({vth_target} - v(vthfilter)) + v(servosum)
 vtapcurrent tapmid tapstring 0
 
+* rtrim's own capacitor at TAP, on the string's side of the servo so that the servo's shift
+* charges none of it
+xctap tapstring 0 cap_cmim w=26e-6 l=26e-6 m=1
+
 xbank vdd 0 range ich steera steerd steerb sensea senseb pulla pullb reseta resetb sna snb rangeon capbank
 xinteg vddinteg 0 en nbias pbias sna snb tap preset sensea senseb pulla pullb chopa chopan chopb chopbn
-+ rangeon vth it1 it2 it3 it4 vr drive integ
++ rangeon vth it1 it2 it3 it4 vr drive range integ
 
 * comparator input pairs as gate loads
 xloadthresholda vdd vth vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=1

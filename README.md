@@ -136,7 +136,7 @@ SIGNOFF PASS is signed off. Rows not met yet stand in signoff/pending with their
 | `make crossings` | runs every block bench at the crossings of the specification's ranges, and the drift conditions at the two transistor and passive crossings, into build/crossings/ |
 | `make mismatch-drift` | trims and runs the drift conditions on 10 fixed-seed mismatch samples at tt, and the span on the same seeds with bcs and wcs passives, into build/mismatch/ |
 | `make startup-corners` | starts both ranges with EN tied to VDD at tt, ss_cold and ff_hot, from VTH at 0 V and at VDD and with comparator offsets of +10 mV and -10 mV |
-| `make heat CORNER=tt` | raises one group of blocks at a time to 125 C through each device's trise, to split the drift by block |
+| `make heat CORNER=tt` | raises one group of blocks at a time from 27 C to 125 C through each device's trise, at any corner, to split the drift by block |
 
 Block benches run one at a time, for example `make block BENCH=capbank CORNER=ss_cold`. The
 longer sweeps outside CI are described in doc/verification.rst.
