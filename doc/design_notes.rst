@@ -241,6 +241,37 @@ High-range unit after the second stage moved to I_R
    runs then read 1.00468 MHz and 8.01558 MHz, a ratio of 7.978. The low range moves too,
    because the high-range unit is part of the low-range bank.
 
+A heat split that stood still at the hot corners
+   ``make heat`` raised each group by 125 C less the corner's own temperature and ran its nominal
+   at that temperature, so at ff_hot, ss_hot and ff_wcs_hot, whose corner files set 125 C, it
+   compared 125 C with 125 C. It also left the latch's rhigh resistors at the base temperature.
+   Every run of the group now starts from 27 C and raises the named blocks' transistors and
+   resistors (rhigh included) to 125 C. The split above (What moves the ratio of the two ranges)
+   was made at tt, where the base was already 27 C, with the latch's rhigh left at 27 C.
+
+Integ bench without the string's capacitor
+   The integ bench built the string from bare resistors, without the 1 pF that rtrim holds at TAP,
+   so TAP dipped by about 120 mV at each change-over where the whole circuit dips by a few
+   millivolts, and the bench read the current drawn from TAP at 0.67 % to 2.01 % of I_R. The
+   capacitor now sits on the string's side of the bench's servo (a first try on TAP itself let
+   the servo's own shift charge it and read -2.3 %). With it the bench reads 0.73 % to 2.96 %,
+   and the offsets at 27 C, 1.2 V read 0.07 mV to 0.66 mV lower than on the netlists of commit
+   4f36d71 without it (integ bench at the seven block corners on the netlists of commit dfc10b6;
+   the hold switch below moved them by 0.05 mV at most).
+
+The switched section of C_INT floating on the high range
+   On the high range MRANGE leaves the free plate of CINTLOW1 and CINTLOW2 floating, so it follows
+   every move of VTH. After a start from VTH at VDD (``make startup-corners``) it sat at -0.11 V
+   to -0.19 V from 5 us to 36 us (tt, high range), below VSS, and leaked into the summing node
+   through MRANGE. That record ended 0.35 % below the start from VTH at 0 V (7.987 MHz against
+   8.015 MHz at 52 us, ss_cold 0.33 %), although its last two windows agreed within 0.1 %. MHOLD
+   (w 0.5 um, l 0.13 um, on RANGE through a new integ port) now joins that plate to VTH on the
+   high range, so the section holds no charge there. In a rerun of the same record the plate
+   followed VTH, and the clock ripple on the summing node over 26 us to 36 us read 8.02 MHz
+   against 7.96 MHz without it (scratch decks of the tt record with extra saves). The function
+   bench at tt reads 8.0161 MHz and 1.00433 MHz (8.015 MHz and 1.0043 MHz before), and integ has
+   60 transistors, its whole budget.
+
 The drawn core
 --------------
 
@@ -313,7 +344,8 @@ What moves the ratio of the two ranges
 Every term that the two ranges share cancels in f_high/f_low: R_T, the mirror ratio k and the
 capacitor model's own temperature coefficient. What is left is charge per change-over or delay
 per half period, which counts eight times more on the high range, and the integrator's offset at
-each rate. The terms, from the block benches at the block corners (verification notes):
+each rate. The terms, from the block benches at the block corners on the netlists of commit
+4f36d71 (the integ bench before it carried rtrim's 1 pF at TAP):
 
 .. list-table::
    :header-rows: 1
@@ -536,6 +568,171 @@ In-loop offset of the chopped integrator at the two rates (design review finding
        whole-oscillator drift run at tt, code 64, in the same copy (benches/drift.py) moved the
        high range by -1.0 % to +0.9 % around its 27 C value, against -3.9 % to +1.6 % before.
 
+Current drawn from TAP at 8 MHz (design review finding 18, spread within the chopper row)
+   Integ bench with a scratch copy of the netlist, tt unless named; figures are the mean current
+   from TAP as a fraction of I_R at 1.08 V and 1.32 V, before the bench had the string's 1 pF at
+   TAP. A split of one period's charge at tt, 1.32 V gave 4.6 fC from TAP, of which about 3.2 fC
+   flowed through the tap pull-down at the two switch-on edges and about 0.9 fC was gate charge.
+
+   1. Tap pull-downs XMTA2 and XMTB2 at 0.15 um on PULLA and PULLB: 0.56 % and 0.79 % (0.87 % and
+      1.20 % before).
+   2. Tap pull-downs at 0.5 um on the other bank's sense line, so that each opens as its own TAP
+      switch's sense line falls and no inverter delay overlaps them: 0.40 % and 0.65 %.
+   3. Both: 0.27 % and 0.40 % at tt, and 0.16 % to 1.47 % over the seven block corners and both
+      supply ends, so the spread stays about 1.3 points of I_R against the row's +-0.2 % on the
+      high range. At ff_hot and 1.32 V 1.5 fC of overlap is left per edge, where the bench's
+      complementary sense edges cross with both switches on. Every offset change stayed within
+      0.13 mV of its figure before. The function bench at code 64 then read f_high over f_low of
+      7.918 (tt), 8.124 (ss_cold) and 7.803 (ff_hot) against 7.980, 8.171 and 7.883, so the
+      ratio's spread over the corners grew from 3.6 % to 4.0 % (runs of
+      ``python3 -m benches.function`` on a copy of the project).
+
+   The third change is not kept, because it leaves the row's spread as it was and widens the
+   ratio's spread over the corners that freq_high_trimmed holds. A pull-down gated by the bank's
+   reset line, which falls one dead time before the sense line rises, is the change left to try
+   (a new integ port). The row stays on the pending list.
+
+Sense-side share of the tail at 8 MHz (design review finding 3, within +-50 %)
+   The sense-side input device's current during its own ramp, over its tail's current, falls to
+   0.39 to 0.45 over the seven block corners (integ bench on commit dfc10b6). About 0.29 of the
+   loss is the degeneration resistor's own current at the top of the ramp (the share is 0.70 at
+   the 1 MHz rate) and about 0.27 is the current into the resistor's capacitance, roughly 38 fF on
+   each source at 6.6 V/us. The resistor is at its least width and I_T R_DEG is near its floor of
+   2.5 V_TAP, so the tail current is the lever left.
+
+   1. Input pair narrowed to 1.5/2 um (integrator attempts 15 to 36): 0.42 to 0.47.
+   2. Tails XMIT1 to XMIT4 at 9.75 um instead of 9 um: 0.462 (tt), 0.475 (ss_cold), 0.425
+      (ff_cold), and the high rate's offset change at ff_cold grew from +1.64 mV to +2.45 mV.
+   3. Tails at 11.25 um with the degeneration at 566 um instead of 708 um, keeping I_T R_DEG:
+      0.550 (tt) and 0.552 (ss_cold), but the tails keep only 43.7 mV over VDSsat at ss_cold
+      against 50 mV, and the supply rises by about 0.9 uA (from the widths, not simulated).
+
+   With I_T R_DEG at least 2.5 V_TAP and the capacitive current under a third of the tail, as the
+   plan asks, the share can fall to about 0.27 at code 127, so the plan's own limits conflict with
+   +-50 % there. The bench runs code 64 only. The row stays on the pending list with 0.39.
+
+Drift at fast transistors with wcs passives (drift rows at a crossing)
+   At ff_wcs_hot the trim at 27 C and 1.2 V finds code 28, and at 125 C and 1.32 V the low range
+   reads -2.85 % and the high range -3.87 % from the targets, -3.04 % and -2.86 % from their own
+   27 C values. A split at that code, one group of blocks at a time raised to 125 C through trise
+   while the rest stays at 27 C (scratch scripts in a copy of the project, each against a 27 C run
+   at the same supply), in % of frequency, low and high range:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group raised to 125 C
+        - 1.2 V
+        - 1.32 V
+      * - supply step alone (27 C, 1.32 V against 1.2 V)
+        - -0.02, +0.19
+        -
+      * - integ, iref and bias
+        - -2.82, -3.87
+        - -2.86, -4.13
+      * - rtrim
+        - -0.34, -0.24
+        - -0.50, -0.38
+      * - capbank
+        - -0.08, +0.25
+        - -0.08, +0.30
+      * - comp
+        - +0.03, -0.01
+        - +0.02, +0.03
+      * - latch
+        - +0.01, +0.04
+        - +0.00, +0.05
+      * - whole circuit
+        - -2.87, -2.73
+        - -3.02, -3.05
+
+   The integrator's low-rate offset (mean of sense less TAP) rises from +3.18 mV at 27 C to
+   +7.50 mV at 125 C and 1.2 V, about -2.5 % at V_TAP near 0.175 V. Its mirror diode falls from
+   0.245 V to 0.189 V while the cascode foot rises from 0.115 V to 0.128 V, so the diode-side
+   cascode keeps about 61 mV against 130 mV at 27 C. Attempts in scratch copies of the netlists,
+   error from the targets in %, low and high range:
+
+   1. Mirror devices MNA1, MNA2, MNB1 and MNB2 at 0.7/4 um and MGAIN at 1/4 um: -2.63, -3.73 at
+      27 C and +2.49, +8.11 at 125 C, 1.32 V, an overshoot (offset +8.19 mV to -2.31 mV).
+   2. Mirror devices at 1.9/4 um and MGAIN at 2.7/4 um: -0.81, -3.27 at 27 C and -2.55, -3.03 at
+      125 C, 1.32 V (-1.75 % and +0.25 % from 27 C). The ratio of the ranges at 27 C falls by 0.7 %
+      to 1.3 %, which takes ff_hot's high range towards the 1.5 % of freq_high_trimmed.
+   3. As 2 with the high-range units at 17.04 um: the drift bench at ff_wcs_hot finds code 27 and
+      reads -0.18, -1.99 at 27 C and within -1.97 % (low) and -2.65 % (high) over the conditions,
+      and the drift rows hold at ss_cold (-1.21 %, +1.71 %, code 31) and ff_hot (code 108, within
+      -1.20 %). The trim bench at tt finds code 65 with -0.22 % and -0.59 %. The high range at
+      ff_wcs_hot, 27 C, is then -1.99 % against the 1.5 % of freq_high_trimmed (-1.03 % before),
+      and at -40 C it swings by 3.9 % between 1.08 V and 1.32 V (2.7 % before).
+
+   The third change moves the miss at this crossing from drift to the trimmed high range and
+   narrows the margins at ss_cold, so it is not kept. The row stays on the pending list with
+   -2.84 % and -3.86 %. What is left is the mirror diode's fall with temperature at fast
+   transistors, against the cascode's headroom.
+
+offset_mv over temperature and supply (within +-0.4 mV at each corner)
+   The trim bench's offset_mv is each sense node's mean less TAP over its own half, averaged over
+   pairs of periods on the low range, at every drift condition. Each attempt is one of the
+   integrator circuits above.
+
+   1. The first chopped integrator (commit ef6e5f0): -3.23 mV at tt, 27 C, 1.2 V in a trim run at
+      tt before its CI run. Its spread over the conditions was not measured on that commit.
+   2. Cascoded mirrors, C_INT switched by RANGE, V_TAP at 0.2 V (CI run of commit 2df366c):
+      -5.39 mV to +1.48 mV over the corners and conditions.
+   3. Second stage on I_R with MGAIN 4/4 um, trim switches next to VSS, 1 pF at TAP (CI run of
+      commit 4f36d71, the circuit of today): offset_mv moves by 2.13 mV at tt (+0.19 mV at -40 C,
+      1.08 V to +2.32 mV at 125 C, 1.08 V), 2.00 mV at ss_cold and 1.38 mV at ff_hot. The move is
+      almost all temperature (the two supply ends agree within 0.5 mV) and follows the integ
+      bench's offset change at the low rate. The drift rows are met with it.
+
+   The row stays on the pending list with its best figure, 1.38 mV to 2.13 mV of movement.
+
+Transistor budget of rtrim (10)
+   rtrim has 21 transistors: seven NMOS shorting switches and an inverter for each. The port
+   table asks that a higher code lower the frequency, so a set bit must insert its segment and
+   open its switch, and the switches sit where the string is below 0.26 V, where only an NMOS
+   conducts. Each switch's gate therefore needs the inverse of its bit.
+
+   1. A CMOS inverter per bit (built): 21 transistors, no static current.
+   2. The bits on the switches' gates directly, with the string's segments shorted by a set bit:
+      10 transistors, but the trim law runs the wrong way, so it breaks the port table (not
+      built).
+   3. An NMOS with a resistor load per bit: 14 transistors, and each set bit draws VDD over its
+      load for as long as it is set. At 1 Mohm of rppd that is up to 8.4 uA, which the low
+      range's 20 uA row cannot carry beside its 15.0 uA, and a load of 0.1 uA (12 Mohm) is about
+      47,000 squares of rppd (not built).
+
+   The whole circuit stays at 228 transistors, within its 280, so the block's budget is left over
+   and listed.
+
+Period jitter estimate (stretch row, 0.05 % rms at 1 MHz)
+   The jitter bench adds four terms in quadrature. At tt they are the noise on VTH (0.122 %, the
+   sense A input referred through the closed loop, with the chopped first stage's density at
+   500 kHz taken as its floor below it), the comparator's input noise at its trip (0.053 %), the
+   noise of I_C over one period (0.046 %) and the plates' kT/C (0.006 %), 0.140 % in all. ngspice's
+   per-device output splits the VTH term into the iref tails XMIT1 to XMIT4 (44 % of its power),
+   the integrator's NMOS mirrors (33 %), its second stage (8 %), the degeneration rppd (5 %) and
+   the bias cell (4 %). The idle transconductor still feeds the summing node and gives half of the
+   first stage's part. At ff_hot the comparator term (0.110 %) is as large as the VTH term
+   (0.112 %), because the comparator's first-stage gain falls from 16 to 6.5. Runs of
+   ``signoff sim signoff/dilrelaxclock.toml jitter --schematic`` at tt, ss_cold and ff_hot, then
+   the deck it wrote on scratch copies of the netlists; figures tt / ss_cold / ff_hot.
+
+   1. Low-range C_INT doubled to about 4 pF (CINTLOW 35.30 um): 0.123 / 0.129 / 0.153 %, low-range
+      start-up 21.17 us at tt (17.09 us), loop margin 81.8 deg.
+   2. Tails XMIT1 to XMIT4 at 18/4 um and the integrator's mirrors at 5.6/8 um with 54 kohm in
+      each source: 0.130 / 0.140 / 0.157 %, but the low range moves by +1.3 % and the mirror's
+      margin over VDSsat falls from 141 mV to 98 mV at ss_cold.
+   3. Comparator pair 3/0.6 um and mirror 2/1 um: 0.133 / 0.146 / 0.141 %, with the high-range
+      comparator delay at 9.53 ns (tt) and 10.00 ns (ss_cold) against 7.59 ns and 7.97 ns.
+
+   All three together read 0.105 / 0.113 / 0.122 %. Extra integrator current raises G_M and the
+   loop's bandwidth together, so it does not lower the VTH term. A sweep of C_INT at 1, 2, 4, 8 and
+   16 times gave 0.122, 0.101, 0.083, 0.069 and 0.058 % at tt, and start-up grows by about 2 us per
+   us of loop time constant, so the 50 us row allows about 9 times C_INT (extrapolated). The
+   current term's white floor is about 0.029 %, and halving it needs four times I_C, beyond the
+   20 uA row. The row is out of reach within the supply and start-up rows and stays printed as
+   unmet, with 0.140 % to 0.164 % in the CI run.
+
 startup_high at ss_cold
    In the CI run of commit 778b890 the high-range start-up record at ss_cold ended with two 3 us
    windows 0.42 % apart (6.840 MHz in the last one), so the startup bench declared it unsettled
@@ -636,8 +833,13 @@ Start-up with EN tied to VDD
       for the V-I loop's margin). ``make startup-corners`` on that commit: every EN-tied start
       came up and none locked, the ss_cold high range from VTH at 0 V included (9.78 us, no
       half period under 0.996 of the final one after the ramp). Five records end less than
-      0.1 % settled (ss_cold low range, and the high range from VTH at VDD), which stays on the
-      pending list (verification notes).
+      0.1 % settled (ss_cold low range, and the high range from VTH at VDD), which stood on the
+      pending list.
+   3. The records of 32 us (low range) and 16 us (high range) ended before the slow starts had
+      settled. They now run 52 us, past the 50 us limit, as the startup bench's do. On commit
+      dfc10b6 with those records every start at tt, ss_cold and ff_hot ended settled, the
+      slowest within 1 % at 23.41 us (ss_cold, high range, VTH at VDD), so the row is met
+      (verification notes).
 
 CI time with the longer start-up records
    The startup bench now records 52 us of the high range (about 1,300 s of CPU at 24.7 s per

@@ -47,8 +47,8 @@ Findings of the plan review
      - Degeneration of 940 kohm in two long rppd halves with tails of I_R/2, so the resistor's
        own current stays a small part of each tail.
      - integ bench, 8 MHz transient with each input device's current (runs now, outside CI). The
-       sense-side device falls to 0.41 to 0.46 of its share, beyond the 50 % asked, and stands on
-       the pending list.
+       sense-side device falls to 0.39 to 0.45 of its share, beyond the 50 % asked, and stands on
+       the pending list after three attempts (design notes).
    * - 4
      - A second stable state: VTH at its floor, a comparator output stuck high and its bank at the
        source's compliance. Nothing leaves that state.
@@ -57,8 +57,8 @@ Findings of the plan review
      - startup_low and startup_high, from power-up, after RANGE changes and after an EN toggle
        (runs now); ``make startup-corners`` starts from VTH at 0 V and at VDD with EN tied to VDD
        and with comparator offsets of either sign at tt, ss_cold and ff_hot (runs now, outside
-       CI). With EN tied the high range at ss_cold can still lock from VTH at 0 V, and stands on
-       the pending list.
+       CI): on commit dfc10b6 every EN-tied start at the three corners came up, none locked and
+       every 52 us record ended settled (verification notes).
    * - 5
      - Windows inside the loop's settling read 0.4 to 0.9 of the initial error, so the trim picks
        the wrong neighbour.
@@ -215,8 +215,8 @@ kept here with what the project did about it.
      - The preset cell waits for VR as well as for the first change-over, so a preset released
        while the V-I converter is still starting no longer sends VTH to the clamp at tt. The
        locked startup rows still raise EN at the end of the ramp.
-     - ``make startup-corners`` (runs now, outside CI); the ss_cold high range from VTH at 0 V
-       still locks and stands on the pending list.
+     - ``make startup-corners`` (runs now, outside CI): on commit dfc10b6 every EN-tied start came
+       up, none locked and every 52 us record ended settled.
    * - 4
      - A start-up record of 35 us cannot show a miss of the 50 us limit, because its final value
        is taken from its own end.
@@ -230,8 +230,9 @@ kept here with what the project did about it.
      - medium
      - ``make crossings`` runs every block bench at ss_cold, fast and hot at 1.08 V, slow
        transistors with bcs passives and fast transistors with wcs passives, and the drift
-       conditions at the last two. Every block bench ran without a stall; the drift conditions
-       miss at both transistor and passive crossings.
+       conditions at the last two. Every block bench ran without a stall. Slow transistors with
+       bcs passives stay within 1.22 % of drift, and fast transistors with wcs passives miss at
+       125 C and 1.32 V.
      - ``make crossings`` (runs now, outside CI); the misses stand on the pending list.
    * - 6
      - Degeneration resistors built from 648 ohm segments would add about 1,500 resistor
@@ -242,3 +243,11 @@ kept here with what the project did about it.
        set by the clock edges instead (about 2.6 s of CPU each on the high range), so CI still
        runs far over its 30-minute plan.
      - verification notes (runs now).
+   * - 7
+     - The plan gives rtrim 10 transistors, but its port table asks that a higher code lower the
+       frequency, so each NMOS shorting switch must open when its bit is set and needs the bit's
+       inverse.
+     - low
+     - An inverter per bit, 21 transistors in rtrim. The whole circuit stays within its 280.
+     - ``make count`` and tests/test_count.py (runs now, in CI); the block's budget stands on the
+       pending list (design notes).

@@ -77,7 +77,9 @@ the deck. The comp and latch figures below come from the ``make blocks`` run on 
 8309b20; those two cells have not changed since. The rtrim, capbank, integ and iref figures come
 from ``benches/run_block.sh`` runs at the seven block corners on the netlists of commit 4f36d71,
 made while those cells were redrawn (the capbank runs before its high-range unit went from
-17.52 um to 17.12 um, which moves C_high and the ratio but not the other figures). They are not
+17.52 um to 17.12 um, which moves C_high and the ratio but not the other figures), except the
+integ figures, which come from runs on the netlists of commit 20ab44a with the bench's string
+carrying rtrim's 1 pF at TAP. They are not
 rows of the specification, and none of them gates CI. Every deck ran at every corner and at
 both supply ends without a stall.
 
@@ -156,44 +158,44 @@ both supply ends without a stall.
      - 1.35, 4.61
    * - integ
      - in-loop offset at 1 MHz / 8 MHz, at 27 C and 1.2 V on the corner's process (mV)
-     - +1.17 / +8.98
-     - +0.51 / +7.18
-     - +0.51 / +7.18
-     - +2.95 / +11.15
-     - +2.95 / +11.15
+     - +1.10 / +8.45
+     - +0.44 / +6.74
+     - +0.44 / +6.74
+     - +2.86 / +10.44
+     - +2.86 / +10.44
    * - integ
      - largest change of that offset at the corner's temperature, 1.08 V or 1.32 V (mV)
-     - -0.08 / -0.12
-     - -0.69 / -1.62
-     - +0.53 / +0.56
-     - -1.00 / +1.46
-     - +2.83 / +0.07
+     - -0.08 / -0.09
+     - -0.71 / -1.78
+     - +0.56 / +0.45
+     - -1.02 / +1.44
+     - +2.90 / +0.18
    * - integ
      - current drawn from TAP at 8 MHz, fraction of I_R, 1.08 V / 1.32 V (%)
-     - 0.83 / 1.14
-     - 0.67 / 0.85
-     - 0.79 / 1.05
-     - 1.02 / 1.39
-     - 1.54 / 1.90
+     - 0.94 / 1.49
+     - 0.73 / 0.98
+     - 0.91 / 1.29
+     - 1.17 / 1.92
+     - 1.90 / 2.96
    * - integ
      - least tail VDS above VDSsat over the ramp, both rates and supplies (mV)
      - 96
      - 59
      - 70
      - 142
-     - 154
+     - 155
    * - integ
      - sense-side input device over its tail share during its own ramp, 8 MHz
-     - 0.44 to 1.12
-     - 0.45 to 1.15
-     - 0.46 to 1.14
-     - 0.41 to 1.12
-     - 0.42 to 1.11
+     - 0.43 to 1.04
+     - 0.44 to 1.03
+     - 0.45 to 1.04
+     - 0.39 to 1.05
+     - 0.40 to 1.05
 
 The rtrim corners share their process, resistor and capacitor corner in pairs (ss_cold with
 ss_hot, ff_cold with ff_hot), and the deck sweeps temperature itself, so each pair reads the same.
 The integrator bench holds VTH at 0.38 V with a servo on TAP and takes the offset as the mean of
-SNA + SNB - TAP over two pairs of periods. Its two rates differ by +5.4 mV to +10.2 mV against the
+SNA + SNB - TAP over two pairs of periods. Its two rates differ by +4.7 mV to +9.5 mV against the
 0.1 mV of design review finding 17, the current drawn from TAP spreads by more than the chopper
 row of the error budget allows, the sense-side device falls below half its share, and the low
 range's charge per change-over is over 0.3 fC; these stand on the pending list with the attempts
@@ -247,11 +249,11 @@ section:
 VDD over 10 us with EN tied to VDD through 1 kohm, with VTH forced by ``.ic`` to 0 V or to VDD,
 and from VTH at 0 V once more with both comparators' inputs offset by +10 mV and by -10 mV (a
 source in series with the VTH-side input device in the run's own copy of the comparator
-netlist). A record of 32 us (low range) or 16 us (high range) must end in two windows of whole
+netlist). Each record runs 52 us, past the 50 us limit, and must end in two windows of whole
 periods that agree within 0.1 %. Time counts from the start of the ramp, and the shortest half
 period is given during the ramp and after it, against the final one. From
-build/variants/startup-extra-CORNER.txt of a run on commit 4f36d71, stopped when the last CI run
-began (the ff_hot runs not listed did not run):
+build/variants/startup-extra-CORNER.txt of a run on commit dfc10b6 with the 52 us records,
+before the hold switch on C_INT's switched section (design notes):
 
 .. list-table::
    :header-rows: 1
@@ -260,33 +262,42 @@ began (the ff_hot runs not listed did not run):
      - Low range
      - High range
    * - tt, VTH at 0 V
-     - 14.35 us; 1.131 / 0.999
+     - 14.35 us; 1.132 / 0.999
      - 7.66 us; 0.930 / 0.997
    * - tt, VTH at VDD
      - 14.35 us; 1.131 / 0.999
-     - not settled, last windows 0.489 % apart
+     - 20.93 us; 1.022 / 0.997
    * - tt, VTH at 0 V, offset +10 mV / -10 mV
-     - 14.45 / 14.24 us; 1.141, 1.122 / 0.999
+     - 14.45 / 14.25 us; 1.141, 1.122 / 0.999
      - 7.86 / 7.58 us; 0.945, 0.917 / 0.997
    * - ss_cold, VTH at 0 V
-     - not settled, 0.187 %
+     - 15.99 us; no clock / 0.999
      - 9.78 us; 1.003 / 0.996
    * - ss_cold, VTH at VDD
-     - not settled, 0.211 %
-     - not settled, 1.800 %
+     - 17.54 us; no clock / 0.999
+     - 23.41 us; 1.203 / 0.996
    * - ss_cold, VTH at 0 V, offset +10 mV / -10 mV
-     - not settled, 0.194 % / 0.180 %
+     - 16.10 / 15.89 us; no clock / 0.999
      - 9.99 / 9.72 us; 1.005, 1.002 / 0.996
-   * - ff_hot, VTH at 0 V / at VDD
-     - 10.76 / 10.98 us; 1.020, 0.667 / 0.999, 0.986
-     - not run
+   * - ff_hot, VTH at 0 V
+     - 10.76 us; 1.020 / 0.999
+     - 7.17 us; 0.699 / 0.995
+   * - ff_hot, VTH at VDD
+     - 10.97 us; 0.667 / 0.986
+     - 7.13 us; 0.002 / 0.996
+   * - ff_hot, VTH at 0 V, offset +10 mV / -10 mV
+     - 10.86 / 10.67 us; 1.023, 1.018 / 0.999
+     - 7.26 / 7.17 us; 0.730, 0.662 / 0.995
 
-Every start came up, and none locked into the clock of unreset plates that the ss_cold high
-range held from VTH at 0 V before the integrator's second stage moved to I_R and TAP got its
-1 pF (81.8 MHz in a run on commit 39afae5 with this step's iref and rtrim, design notes). Five
-records end less than 0.1 % settled, all at ss_cold or from VTH at VDD, so the slow tail after
-an EN-tied start is listed on the pending list (startup_en_tied); the startup bench, which raises
-EN at the end of the ramp, ends settled at every corner.
+Each entry gives the time to within 1 % of the final frequency, then the shortest half period
+during the supply ramp and after it, as fractions of the final one. Every start came up, none
+locked, and every record ended settled. The high range from VTH at VDD ended
+0.35 % (tt) and 0.33 % (ss_cold) below the start from VTH at 0 V, the leak of C_INT's floating
+section that the hold switch now removes. During the supply ramp, below the 1.08 V of the
+operating range, the clock can run fast with EN tied (0.002 of the final half period at ff_hot
+from VTH at VDD, a glitch while VDD is still low); from the end of the ramp no half period is
+shorter than 0.986 of the final one. The startup bench, which raises EN at the end of the ramp,
+ends settled at every corner.
 
 ``make crossings`` ran every block bench at ss_cold, ff_hot_low (ff, bcs passives, 125 C,
 1.08 V), ss_bcs_cold (ss, bcs passives, -40 C, 1.08 V) and ff_wcs_hot (ff, wcs passives, 125 C,
@@ -574,7 +585,10 @@ pending list.
 
 The jitter estimate treats the chopped first stage as free of flicker noise below the chopping
 frequency (half the clock rate): there its input noise is taken at its density at the chopping
-frequency. Pushing is now under its 0.5 %/V stretch limit at all three corners.
+frequency. The bench takes that floor for the whole noise referred to the input, so the second
+stage's and the bias cell's noise, which are not chopped, are referred through the first stage's
+small gain at 500 kHz and overstated below it. Pushing is now under its 0.5 %/V stretch limit at
+all three corners.
 
 .. list-table:: CPU time per bench in the run of f4fa1f0, beside the estimate from its run lengths
    :header-rows: 1

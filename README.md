@@ -60,10 +60,10 @@ below from the netlists; this copy is from its run on the netlists of the commit
 | iref | V-I converter, I_R into the string, I_C and the integrator tails and load | 22 | 22 |
 | rtrim | R_TOP and the 7-bit trimmed R_T with its shorting switches | 21 (listed over) | 10 |
 | capbank | banks A and B, steering, sense and reset switches, range switches on a shared foot | 29 | 32 |
-| integ | chopped two-stage integrator, C_INT switched by RANGE, VTH preset cell held until VR is up, clamp | 59 | 60 |
+| integ | chopped two-stage integrator, C_INT switched by RANGE, VTH preset cell held until VR is up, clamp | 60 | 60 |
 | comp | continuous-time comparator, two instances | 16 each | 18 each |
 | latch | SR latch, change-over sequence, chopping clock, EN reset, CLK_OUT buffer | 50 | 50 |
-| dilrelaxclock | whole circuit | 227 | 280 |
+| dilrelaxclock | whole circuit | 228 | 280 |
 
 No standard cell is used in the analog netlist. rtrim is over its budget because a higher code
 raises R_T, so each of the seven NMOS shorting switches is driven by the inverse of its bit; it
