@@ -395,7 +395,10 @@ The figures below are from runs on the working tree of the landing that adds the
 2026-12-26: ``signoff run signoff/core.toml``, ``make rulecheck``, ``signoff sim
 signoff/core.toml core --corner CORNER`` with and without ``--schematic``, and the function
 bench run as ``DILRELAX_CORE=build/extracted/core.spice python3 -m benches.function`` at each
-corner (netlist from ``signoff extract signoff/core.toml core``).
+corner (netlist from ``signoff extract signoff/core.toml core``). With the hold switch on
+C_INT's switched section (commit bdf0a6c) the CI run passed drc, lvs, pex, the rule check and the
+wrong-bank fault again on a core of 71,701 um2, and the core bench read -21.9 fC to -23.2 fC with
+719 fF to 817 fF of high-range bank; the function bench on that extraction was not rerun.
 
 .. list-table:: Drawn core
    :header-rows: 1
@@ -471,9 +474,15 @@ core_injection open, and dilrelaxclock with spec 15 of 22 items passed in 2488 s
 passed. Its rows moved by at most 0.015 % from the run of 8f6b88d, through the string's widths on
 a 10 nm grid and CINTLOW in two units: freq_low_trimmed +0.137 %, freq_high_trimmed -0.569 %,
 drift_low -0.994 %, drift_high +1.501 %, trim_span_mismatch 20.50 %, loop phase margin 77.5 deg,
-with the same codes (65, 31 and 109). The tables list
-what each bench printed in its run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that
-clone). Every figure comes from the schematic netlists.
+with the same codes (65, 31 and 109). The run of commit bdf0a6c, which adds the hold switch on
+C_INT's switched section (54 min 58 s, empty HOME), ended 'SIGNOFF OPEN' for both configurations
+in the same way (core_injection -21.9 fC to -23.2 fC on the new layout, spec 15 of 22 items
+passed in 3188 s). Its rows moved by at most 0.01 % from the run of f4fa1f0: freq_low_trimmed
++0.136 %, freq_high_trimmed -0.562 %, drift_low -0.995 %, drift_high +1.499 %, trim_span 6.19 %,
+loop phase margin 77.4 deg, with the same codes, and the trim bench's offset_mv read within
+0.03 mV of the table below. The tables list what each bench printed in its run folder
+(build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that clone). Every figure comes from the
+schematic netlists.
 
 .. list-table:: Trim bench, error from the target (%) and offset_mv
    :header-rows: 1
@@ -590,7 +599,7 @@ stage's and the bias cell's noise, which are not chopped, are referred through t
 small gain at 500 kHz and overstated below it. Pushing is now under its 0.5 %/V stretch limit at
 all three corners.
 
-.. list-table:: CPU time per bench in the run of f4fa1f0, beside the estimate from its run lengths
+.. list-table:: CPU time per bench in the run of bdf0a6c, beside the estimate from its run lengths
    :header-rows: 1
 
    * - Bench
@@ -601,20 +610,20 @@ all three corners.
      - Estimate (s)
    * - bias_start
      - 6
-     - 8
+     - 9
      - 3
      - decks
      - 
    * - error_loop
      - 3
-     - 550
-     - 198
+     - 760
+     - 288
      - 70 / 16
      - 773
    * - function
      - 3
-     - 536
-     - 184
+     - 633
+     - 220
      - 58 / 12
      - 598
    * - iref_loop
@@ -625,44 +634,48 @@ all three corners.
      - 
    * - jitter
      - 3
-     - 44
-     - 18
+     - 46
+     - 17
      - decks
      - 
    * - pushing
      - 3
-     - 382
-     - 133
+     - 564
+     - 201
      - 116 / 0
      - 615
    * - span
      - 13
-     - 4682
-     - 401
+     - 4722
+     - 426
      - 475 / 87
      - 4662
    * - startup
      - 3
-     - 3905
-     - 1396
+     - 5516
+     - 1985
      - 192 / 195
      - 5834
    * - supply
      - 1
-     - 195
-     - 195
+     - 177
+     - 177
      - 19 / 4
      - 196
    * - trim
      - 15
-     - 6805
-     - 568
-     - 1306 / 78
-     - 8860
+     - 8058
+     - 674
+     - 1218 / 78
+     - 8395
 
 The estimate is 5.3 s of CPU per simulated microsecond on the low range and 24.7 s on the high
-range (scripts/cpu_times.py). The benches used 17,109 s against an estimate of 21,538 s (16,775 s
-in the run of 8f6b88d). The drawn core adds about a minute (layout, rule check, core.toml). The
-startup bench grew from 1,578 s to 3,849 s with its 52 us high-range records and the restarts,
-and its longest run (1,396 s in the run of f4fa1f0, a high-range record with its restart into the
-low range) ended last, about 42 minutes into the run (design notes, CI time with the longer start-up records).
+range (scripts/cpu_times.py). The benches used 20,487 s against an estimate of 21,073 s, and the
+run took 54 min 58 s, over the 45 minutes of the plan. The host ran slower than in the earlier runs
+of this landing's day: after the run the function bench at tt took 222.0 s of CPU on the netlists
+of commit dfc10b6 and 223.5 s on those of bdf0a6c, the two side by side on an otherwise idle
+host, where the CI run of dfc10b6 spent 413 s on its three corners (36 min 32 s for the whole run,
+14,530 s of CPU). The two netlists cost the same, so the hold switch is not the cause, and every
+bench grew by a similar factor. The startup bench's
+longest run (1,985 s, a high-range record with its restart into the low range) ended last, about
+54 minutes into the run (design notes, CI time with the longer start-up records).
