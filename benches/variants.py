@@ -66,7 +66,7 @@ def heated(cells):
 
 
 def settled_frequency(folder, argument, range_high):
-    overrides, temp = argument if isinstance(argument, tuple) else (argument, None)
+    overrides, temp = argument
     conditions = Conditions(code=64, range_high=range_high, temp=temp)
     _, stats, _, _ = windowed_run(f"run_{range_high}", conditions, SETTLE[range_high], folder=folder,
                                   overrides=overrides)
@@ -114,19 +114,20 @@ def run(job):
         return job, f"failed: {error}"
 
 
-def groups():
-    return {
-        "deadtime": [
-            ("nominal", "settled", {}),
-            ("dead_time_halved", "settled", latch_variant([("RDEAD", 0.5)])),
-            ("dead_time_doubled", "settled", latch_variant([("RDEAD", 2.0)])),
+def groups(group):
+    """The runs of one group, each a name, a kind and its argument; only that group's netlist copies are made."""
+    builders = {
+        "deadtime": lambda: [
+            ("nominal", "settled", ({}, None)),
+            ("dead_time_halved", "settled", (latch_variant([("RDEAD", 0.5)]), None)),
+            ("dead_time_doubled", "settled", (latch_variant([("RDEAD", 2.0)]), None)),
         ],
-        "reset-delay": [
-            ("nominal", "settled", {}),
-            ("reset_late", "settled", latch_variant([("RLATEA", 2.7), ("RLATEB", 2.7)])),
-            ("reset_early", "settled", latch_variant([("RLATEA", 0.05), ("RLATEB", 0.05)])),
+        "reset-delay": lambda: [
+            ("nominal", "settled", ({}, None)),
+            ("reset_late", "settled", (latch_variant([("RLATEA", 2.7), ("RLATEB", 2.7)]), None)),
+            ("reset_early", "settled", (latch_variant([("RLATEA", 0.05), ("RLATEB", 0.05)]), None)),
         ],
-        "heat": [
+        "heat": lambda: [
             ("nominal", "settled", ({}, BASE)),
             ("all_hot", "settled", ({}, HOT)),
             # the integrator's tails and second stage take their currents from iref and bias, so the
@@ -137,13 +138,14 @@ def groups():
             ("comp_hot", "settled", (heated(["comp"]), BASE)),
             ("latch_hot", "settled", (heated(["latch"]), BASE)),
         ],
-        "startup-extra": [
+        "startup-extra": lambda: [
             ("en_tied_vth_low", "startup", ([".ic v(xdut.vth)=0"], {})),
             ("en_tied_vth_high", "startup", ([".ic v(xdut.vth)={vdd}"], {})),
             ("en_tied_vth_low_offset_plus", "startup", ([".ic v(xdut.vth)=0"], comparator_offset(0.01))),
             ("en_tied_vth_low_offset_minus", "startup", ([".ic v(xdut.vth)=0"], comparator_offset(-0.01))),
         ],
     }
+    return builders[group]()
 
 
 def main():
@@ -152,7 +154,7 @@ def main():
     if group not in names:
         print(f"usage: python3 -m benches.variants {'|'.join(names)}", file=sys.stderr)
         return 2
-    jobs = [(name, kind, argument, range_high) for name, kind, argument in groups()[group] for range_high in (0, 1)]
+    jobs = [(name, kind, argument, range_high) for name, kind, argument in groups(group) for range_high in (0, 1)]
     failed = 0
     with ThreadPoolExecutor(JOBS) as pool:
         for future in as_completed([pool.submit(run, job) for job in jobs]):
