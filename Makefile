@@ -11,7 +11,7 @@ CORNER ?= tt
 
 all: netlists
 
-netlists: $(NETLISTS) build/core/core.spice
+netlists: $(NETLISTS) build/core/core.spice build/probe/iref_probe.spice build/probe/wires.spice
 
 # xschem needs a ~/.xschem folder even in batch mode
 build/netlist/%.spice: xschem/%.sch
@@ -26,6 +26,17 @@ build/netlist/%.spice: xschem/%.sch
 build/core/core.spice: spice/core.spice build/netlist/rtrim.spice build/netlist/capbank.spice build/netlist/integ.spice
 	@mkdir -p build/core
 	grep -h -v '^cwire' $^ > $@
+
+# iref with the OTA's feedback gate on a port of its own, and the top cell's wire loads on iref's
+# nets, for the loop-gain benches
+build/probe/iref_probe.spice: build/netlist/iref.spice benches/loop_break.py
+	python3 benches/loop_break.py $< $@ iref XMI1 VRSENSE
+
+IREF_NETS = nbias pbias vr ich it1 it2 it3 it4 drive
+build/probe/wires.spice: spice/dilrelaxclock.spice
+	@mkdir -p build/probe
+	grep -E '^cwire_($(shell echo $(IREF_NETS) | tr ' ' '|')) ' $< | sed 's/ VSS / 0 /' > $@
+	@test $$(wc -l < $@) -eq $(words $(IREF_NETS)) || { echo "$@: not one wire load per iref net"; rm -f $@; exit 1; }
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 build/layout/core.gds: layout/core.tcl layout/extblock.py build/core/core.spice

@@ -338,6 +338,25 @@ Shoot-through between the TAP switch and its pull-down
    arrangement, because each moves the ratio that the high-range unit is tuned to, and the
    overlap is listed with the integrator's TAP current.
 
+V-I loop margin on the drawn core
+   The iref_loop bench loaded VR with the schematic string alone and the other iref outputs with
+   stand-ins, and read 56.2 deg at ss_cold. Both iref_loop decks now break the loop at the OTA's
+   feedback gate, in a copy of iref whose MI1 gate has a port of its own (benches/loop_break.py),
+   combine a voltage and a current injection there (Middlebrook), and load every iref output with
+   core as the top cell wires it, with the top cell's wire loads. The deck of the core
+   configuration runs on the extraction at codes 0, 64 and 127 and at 1.08 V, 1.2 V and 1.32 V.
+   On the layout of commit 885cdd6 it read 31.3 to 32.6 deg at ss_cold, 36.1 to 37.2 deg at tt
+   and 35.5 to 38.7 deg at ff_hot, where the deck of the models configuration reads 49.4, 51.8
+   and 52.1 deg on the schematic core. The VR spine ran from the string rows up to the ready
+   detector in the switch row, beside the spines of its output (27 fF) and of enableBar (21 fF),
+   and carried 90 fF in all. R_TOP (125 kOhm, R_T being shunted by the 1 pF at TAP near the
+   crossover) and VR's capacitance form a pole, and that pole came down to about the 5 MHz
+   crossover. A second fault shows at 125 C and 1.08 V: the cascode gate of the pass device, a
+   0.3/16 um PMOS diode on one bias unit, sits low enough that the cascode leaves saturation
+   (V_DS 42 mV against a V_DSsat of 176 mV at ff_hot). The pass device's drain then becomes a
+   high-impedance node with a pole of its own, and ff_hot reads 3.1 deg less at 1.08 V than at
+   1.32 V.
+
 What moves the ratio of the two ranges
 --------------------------------------
 
