@@ -357,6 +357,36 @@ V-I loop margin on the drawn core
    high-impedance node with a pole of its own, and ff_hot reads 3.1 deg less at 1.08 V than at
    1.32 V.
 
+   Fix, in the layout and in iref. The ready detector (MREADYN) now sits in the row of the
+   string's switches, under the top of the string, so VR's spine stays within the string rows
+   and the extraction puts 4 fF of wiring on VR. That alone gave 41.7 to 49.1 deg over the nine
+   points of the bench, ff_hot at 1.08 V being the worst. The cascode diode MC2 went from 0.3/16
+   um to 0.3/6 um, which sets 0.15 V (ff, -40 C, 1.08 V) to 0.29 V (ss, 125 C, 1.08 V) across
+   the pass device and leaves the pass device and its cascode at least 34 mV above V_DSsat at
+   the three corners, ss_hot and ff_cold at 1.08 V and 1.32 V, and at the two transistor and
+   passive crossings at 1.08 V. With it the cold corners were the worst, at 44.0 deg (ss_cold,
+   1.32 V). The OTA's load mirror went from 2/2 um to 1/1 um, which took its pole further from
+   the crossover (+5.7 to +7.1 deg), and a 1 pF cap_cmim from DRIVE to VDD (CDRIVE) brought the
+   crossover from 4.7 to 6.2 MHz down to 3.0 to 3.8 MHz (+4.6 to +8.0 deg). These steps were
+   measured in copies of the core configuration's iref_loop runs with the iref lines replaced,
+   at 1.08 V and 1.32 V, which were not kept. ``signoff sim signoff/core.toml iref_loop`` on the
+   committed circuit reads 59.2 to 60.2 deg on the extraction, and the models configuration's
+   deck 62.8 to 63.2 deg on the schematic core. The same copies read 57.5 deg at worst at
+   ss_hot, ff_cold and the four crossings.
+
+   The capacitor slows the loop's start. After an EN step VR comes within 1 % of VREF in 1.45 us
+   at tt and 2.24 us at ss_cold (0.54 us and 0.85 us before), and overshoots by 2.4 % at most
+   against 6.9 % to 9.5 % (schematic core, scratch copies of the models configuration's deck
+   with EN stepped). With 50 fF added on VR the extracted loop keeps 52.2 deg at worst, and with
+   100 fF 46.7 deg, so a new drawing of the core may put at most 50 fF more on VR than the 4 fF
+   it has now.
+
+   With less V_DS on the pass device, the integrator's tails and MLOAD, which share its gate but
+   have no cascode, carry 1.5 % more than before (iref bench at tt: 0.928 uA against 0.914 uA on
+   IT1). The function bench at tt reads 7.99667 MHz and 1.00409 MHz on code 64 (``make run``),
+   against 8.0161 MHz and 1.00433 MHz on the netlists of commit 20ab44a, so the ratio of the
+   ranges moved by -0.2 %.
+
 What moves the ratio of the two ranges
 --------------------------------------
 

@@ -176,8 +176,9 @@ Findings of the plan review
 Cases of the second reading
 ---------------------------
 
-These cases were found by reading the plan and the specification, without simulation. Each is
-kept here with what the project did about it.
+Cases 1 to 7 were found by reading the plan and the specification, without simulation, and case
+8 by simulating the V-I converter on the extracted core. Each is kept here with what the project
+did about it.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +252,9 @@ kept here with what the project did about it.
      - An inverter per bit, 21 transistors in rtrim. The whole circuit stays within its 280.
      - ``make count`` and tests/test_count.py (runs now, in CI); the block's budget stands on the
        pending list (design notes).
+   * - 8
+     - Loaded by the extracted core, the V-I loop kept 31 deg: 90 fF on VR, cascode unsaturated at
+       125 C, 1.08 V.
+     - high
+     - Ready detector by the string, shorter cascode diode, 1 pF on DRIVE.
+     - iref_phase_margin of core, in CI.

@@ -647,7 +647,7 @@ foreach line $pattern {
 lappend array_rows [lrepeat 6 {dummyc 18.2}]
 
 set half [expr {[llength $string] / 2}]
-set rtrim_n [list ptap xrtrim.xmshort6 ptap xrtrim.xmshort5 xrtrim.xmshort4 ptap xrtrim.xmshort3 xrtrim.xmshort2 ptap \
+set rtrim_n [list ptap xinteg.xmreadyn ptap xrtrim.xmshort6 ptap xrtrim.xmshort5 xrtrim.xmshort4 ptap xrtrim.xmshort3 xrtrim.xmshort2 ptap \
     xrtrim.xmshort1 ptap xrtrim.xmshort0 ptap {*}[keys xrtrim.xminvertn {0 1 2 3 4 5 6}] ptap]
 set pmos [list [list well vdd {ntap vdd} {*}[keys xrtrim.xminvertp {0 1 2 3 4 5 6}] \
     {*}[keys xcapbank. {xmip1 xmip2 xmip3 xmip4 xmip5 xmfp}] {ntap vdd} \
@@ -659,7 +659,7 @@ set degeneration [list {dummyr 0.5 59} {*}[segments xinteg.xrda1 12] {*}[segment
     {*}[segments xinteg.xrdb1 12] {*}[segments xinteg.xrdb2 12] {dummyr 0.5 59}]
 set switches [list ptap {*}[keys xinteg.xmca {1 2 3 4 5 6 7 8}] ptap {*}[keys xinteg.xmcb {1 2 3 4 5 6 7 8}] ptap \
     {*}[keys xinteg. {xmta1 xmta2 xmtb1 xmtb2 xmrange xmhold}] ptap xinteg.xmclamp xinteg.xmclampdiode ptap \
-    {*}[keys xinteg. {xmr3 xmr4 xmr6 xmreadyn xmenn xms3 xms4 xmpresetn xmbalance}] ptap]
+    {*}[keys xinteg. {xmr3 xmr4 xmr6 xmenn xms3 xms4 xmpresetn xmbalance}] ptap]
 set bank_n [list ptap xcapbank.xmfn ptap xcapbank.xmra xcapbank.xmrb ptap \
     {*}[keys xcapbank. {xmdsta xmsta xmstd xmstb xmdstb}] ptap \
     {*}[keys xcapbank. {xmdsna xmsna xmsnb xmdsnb xmpla xmplb}] ptap \

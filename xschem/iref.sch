@@ -18,13 +18,13 @@ C {opin.sym} -400 100 0 0 {name=p11 lab=IT3}
 C {opin.sym} -400 140 0 0 {name=p12 lab=IT4}
 C {opin.sym} -400 180 0 0 {name=p13 lab=DRIVE}
 T {ota} -20 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {l 2u for load matching} 40 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=ML1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {small load, so its mirror pole stays far above the loop's crossover} 40 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=load}
 C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=load}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 0 {name=ML2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 0 {name=ML2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {matches ML1} 280 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -330 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 260 -300 0 1 {name=l6 lab=VDD}
@@ -61,8 +61,8 @@ C {lab_pin.sym} 220 80 0 0 {name=l26 lab=NBIAS}
 C {lab_pin.sym} 260 110 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 260 80 0 1 {name=l28 lab=VSS}
 T {cascode bias} 480 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MC2 l=16u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak diode, sets about 0.28 V across the pass and mirror} 540 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=MC2 l=6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets 0.15 V to 0.29 V across the pass device, so it and its cascode stay saturated at 1.08 V} 540 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -330 0 1 {name=l29 lab=diodeTop}
 C {lab_pin.sym} 520 -300 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 480 -300 0 0 {name=l31 lab=cascode}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 520 -10 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 520 -40 0 1 {name=l40 lab=VSS}
 T {pass and charging mirror, pmos units of w 8u l 2u} 780 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPA l=2u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {four units, l 2u keeps the drive node light so the loop starts in about 1 us} 840 -350 0 0 0.2 0.2 {}
+T {four units} 840 -350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -330 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 820 -300 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l43 lab=DRIVE}
@@ -158,3 +158,7 @@ C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CCASCODE model=cap_cmim w=26e-6 l=
 T {1 pF holds the shared cascode gate, else each ICH step kicks the VR branch through MMC} -80 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 270 0 0 {name=lref3 lab=VDD}
 C {lab_pin.sym} -100 330 0 0 {name=lref4 lab=cascode}
+C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=CDRIVE model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+T {1 pF on the pass gate keeps the crossover near 3 MHz, below the pole of R_TOP and VR} 120 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 270 0 0 {name=lref5 lab=DRIVE}
+C {lab_pin.sym} 100 330 0 0 {name=lref6 lab=VDD}
