@@ -366,26 +366,33 @@ V-I loop margin on the drawn core
    the three corners, ss_hot and ff_cold at 1.08 V and 1.32 V, and at the two transistor and
    passive crossings at 1.08 V. With it the cold corners were the worst, at 44.0 deg (ss_cold,
    1.32 V). The OTA's load mirror went from 2/2 um to 1/1 um, which took its pole further from
-   the crossover (+5.7 to +7.1 deg), and a 1 pF cap_cmim from DRIVE to VDD (CDRIVE) brought the
-   crossover from 4.7 to 6.2 MHz down to 3.0 to 3.8 MHz (+4.6 to +8.0 deg). These steps were
-   measured in copies of the core configuration's iref_loop runs with the iref lines replaced,
-   at 1.08 V and 1.32 V, which were not kept. ``signoff sim signoff/core.toml iref_loop`` on the
-   committed circuit reads 59.2 to 60.2 deg on the extraction, and the models configuration's
-   deck 62.8 to 63.2 deg on the schematic core. The same copies read 57.5 deg at worst at
-   ss_hot, ff_cold and the four crossings.
+   the crossover (+5.7 to +7.1 deg). Each input device of the OTA now has about 150 kOhm of rppd
+   in its source (RS1 and RS2, 0.5/226 um), about 1/g_m, so the OTA's gain-bandwidth halves
+   while its slew, set by the tail current and the capacitance of DRIVE, stays as it was. The
+   crossover fell from 4.7 to 6.2 MHz to 2.4 to 3.7 MHz. These steps were measured in copies of
+   the core configuration's iref_loop runs with the iref lines replaced, at 1.08 V and 1.32 V,
+   which were not kept. ``signoff sim signoff/core.toml iref_loop`` on the committed circuit
+   reads 60.8 to 61.2 deg on the extraction at every point, and the models configuration's deck
+   64.0 to 64.3 deg on the schematic core. The same copies read 59.5 deg at worst at ss_hot,
+   ff_cold and the four crossings, and with 50 fF and 100 fF added on VR 53.4 deg and 48.5 deg
+   at worst, so a new drawing of the core may put at most 50 fF more on VR than the 4 fF it has
+   now.
 
-   The capacitor slows the loop's start. After an EN step VR comes within 1 % of VREF in 1.45 us
-   at tt and 2.24 us at ss_cold (0.54 us and 0.85 us before), and overshoots by 2.4 % at most
-   against 6.9 % to 9.5 % (schematic core, scratch copies of the models configuration's deck
-   with EN stepped). With 50 fF added on VR the extracted loop keeps 52.2 deg at worst, and with
-   100 fF 46.7 deg, so a new drawing of the core may put at most 50 fF more on VR than the 4 fF
-   it has now.
+   The first mend had a 1 pF cap_cmim from DRIVE to VDD in place of the two resistors. It gave
+   59.2 to 60.2 deg on the extraction, but it slowed the OTA's slew as much as its bandwidth.
+   After an EN step VR then came within 1 % of VREF in 2.24 us at ss_cold, against 0.85 us
+   before (schematic core, scratch copies of the models configuration's deck with EN stepped).
+   In the CI run of commit 17c048e the error_loop bench's high range at ss_cold found VTH still
+   near its preset, with 10 clock edges in 5 us, when its code step was due at 2.45 us, and
+   printed 0 deg, so loop_phase_margin failed and the swapped-input fault had nothing to catch.
+   With the resistors VR comes within 1 % in 0.61 us at tt, 0.94 us at ss_cold and 0.43 us at
+   ff_hot, and overshoots by 3.4 % at most against 6.9 % to 9.5 % before, and error_loop reads
+   77.9 deg at ss_cold (``signoff sim``).
 
    With less V_DS on the pass device, the integrator's tails and MLOAD, which share its gate but
    have no cascode, carry 1.5 % more than before (iref bench at tt: 0.928 uA against 0.914 uA on
-   IT1). The function bench at tt reads 7.99667 MHz and 1.00409 MHz on code 64 (``make run``),
-   against 8.0161 MHz and 1.00433 MHz on the netlists of commit 20ab44a, so the ratio of the
-   ranges moved by -0.2 %.
+   IT1). The ratio of the two ranges at tt reads 7.973 (``make run``: 8.01096 MHz over 1.00478 MHz)
+   against 7.980 in the CI run of commit bdf0a6c.
 
 What moves the ratio of the two ranges
 --------------------------------------

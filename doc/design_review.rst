@@ -256,5 +256,5 @@ did about it.
      - Loaded by the extracted core, the V-I loop kept 31 deg: 90 fF on VR, cascode unsaturated at
        125 C, 1.08 V.
      - high
-     - Ready detector by the string, shorter cascode diode, 1 pF on DRIVE.
+     - Ready detector by the string, shorter cascode diode, degenerated OTA pair.
      - iref_phase_margin of core, in CI.

@@ -34,13 +34,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MI1 l=1u w=4u ng=2 m=1 model=sg1
 T {wide pair in weak inversion for gm} 40 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -190 0 1 {name=l9 lab=load}
 C {lab_pin.sym} -20 -160 0 0 {name=l10 lab=VR}
-C {lab_pin.sym} 20 -130 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 20 -130 0 1 {name=l11 lab=source1}
 C {lab_pin.sym} 20 -160 0 1 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -160 0 0 {name=MI2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MI1} 280 -180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -190 0 1 {name=l13 lab=DRIVE}
 C {lab_pin.sym} 220 -160 0 0 {name=l14 lab=VREF}
-C {lab_pin.sym} 260 -130 0 1 {name=l15 lab=tail}
+C {lab_pin.sym} 260 -130 0 1 {name=l15 lab=source2}
 C {lab_pin.sym} 260 -160 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 -40 0 0 {name=MEN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {tail switch} 160 -60 0 0 0.2 0.2 {}
@@ -158,7 +158,10 @@ C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CCASCODE model=cap_cmim w=26e-6 l=
 T {1 pF holds the shared cascode gate, else each ICH step kicks the VR branch through MMC} -80 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 270 0 0 {name=lref3 lab=VDD}
 C {lab_pin.sym} -100 330 0 0 {name=lref4 lab=cascode}
-C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=CDRIVE model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-T {1 pF on the pass gate keeps the crossover near 3 MHz, below the pole of R_TOP and VR} 120 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 270 0 0 {name=lref5 lab=DRIVE}
-C {lab_pin.sym} 100 330 0 0 {name=lref6 lab=VDD}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RS1 w=0.5e-6 l=226e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 270 0 0 {name=lref5 lab=source1}
+C {lab_pin.sym} 100 330 0 0 {name=lref6 lab=tail}
+C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=RS2 w=0.5e-6 l=226e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 240 270 0 0 {name=lref7 lab=source2}
+C {lab_pin.sym} 240 330 0 0 {name=lref8 lab=tail}
+T {about 150 kohm, gm R near 1: halves the OTA's gain-bandwidth and keeps its slew} 120 360 0 0 0.2 0.2 {}

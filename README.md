@@ -87,7 +87,7 @@ frequency (doc/verification.rst, section Drawn core), so the locked rows below s
 schematic core and the core is listed in signoff/pending. signoff/core.toml also holds the V-I
 converter's loop on the extracted core, loaded as the top cell wires it (iref_phase_margin, at
 least 45 deg at each corner, at codes 0, 64 and 127 and from 1.08 V to 1.32 V). The loop keeps
-52 deg with 50 fF more on VR than the 4 fF that the core puts there now, which is the most that a
+53 deg with 50 fF more on VR than the 4 fF that the core puts there now, which is the most that a
 new drawing of the core may add.
 
 ## Results
