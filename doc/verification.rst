@@ -74,7 +74,9 @@ Each leaf cell has a deck in benches/blocks/, run with ``make block BENCH=NAME C
 into build/blocks/NAME/CORNER, and ``make blocks`` runs every deck at the seven corners of
 benches/models/. The comp, integ and latch decks sweep the supply (1.08 V, 1.2 V, 1.32 V) inside
 the deck. The comp and latch figures below come from the ``make blocks`` run on the netlists of commit
-8309b20; those two cells have not changed since. The rtrim, capbank, integ and iref figures come
+8309b20; those two cells have not changed since. The V-I loop margins come from
+``benches/run_block.sh benches/iref_loop.sp CORNER`` on the netlists of commit f627d23, with the
+schematic core loading iref as the top cell wires it. The rtrim, capbank and integ figures come
 from ``benches/run_block.sh`` runs at the seven block corners on the netlists of commit 4f36d71,
 made while those cells were redrawn (the capbank runs before its high-range unit went from
 17.52 um to 17.12 um, which moves C_high and the ratio but not the other figures), except the
@@ -94,12 +96,12 @@ both supply ends without a stall.
      - ff_cold
      - ff_hot
    * - iref
-     - V-I loop phase margin, benches/iref_loop.sp (deg)
-     - 55.6
-     - 54.6
-     - 46.4
-     - 52.7
-     - 56.0
+     - V-I loop phase margin, worst of codes 0, 64 and 127, benches/iref_loop.sp (deg)
+     - 64.0
+     - 64.3
+     - 65.3
+     - 62.6
+     - 64.1
    * - rtrim
      - worst DNL over -40, 27 and 125 C, 1.08 V and 1.32 V (LSB)
      - 0.109
@@ -385,9 +387,10 @@ Drawn core
 ----------
 
 ``make layout`` runs layout/core.tcl in Magic and adds the rppd EXTBlock (layout/extblock.py);
-it writes build/layout/core.gds (130 um by 550 um; signoff gives 71,636 um2). Its
-own configuration, signoff/core.toml (kind analog), holds drc, lvs and pex on core alone, the
-core bench at the three corners, and the wrong-bank fault. ``make rulecheck`` measures LU.b and
+it writes build/layout/core.gds (129 um by 550 um, 71,251 um2 in the CI run of commit f627d23).
+Its own configuration, signoff/core.toml (kind analog), holds drc, lvs and pex on core alone, the
+core bench at the three corners, the V-I converter's loop on the extraction, and the wrong-bank
+fault. ``make rulecheck`` measures LU.b and
 the wide-metal spacing rules with scripts/rulecheck.py, whose tests (tests/test_rulecheck.py)
 draw a passing and a failing case of each rule at run time.
 
@@ -396,9 +399,10 @@ The figures below are from runs on the working tree of the landing that adds the
 signoff/core.toml core --corner CORNER`` with and without ``--schematic``, and the function
 bench run as ``DILRELAX_CORE=build/extracted/core.spice python3 -m benches.function`` at each
 corner (netlist from ``signoff extract signoff/core.toml core``). With the hold switch on
-C_INT's switched section (commit bdf0a6c) the CI run passed drc, lvs, pex, the rule check and the
-wrong-bank fault again on a core of 71,701 um2, and the core bench read -21.9 fC to -23.2 fC with
-719 fF to 817 fF of high-range bank; the function bench on that extraction was not rerun.
+C_INT's switched section and the ready detector beside the string (CI run of commit f627d23),
+drc, lvs, pex, the rule check and the wrong-bank fault pass on a core of 71,251 um2, and the core
+bench reads -21.8 fC to -23.1 fC with 719 fF to 816 fF of high-range bank. The function bench
+was not rerun on these extractions.
 
 .. list-table:: Drawn core
    :header-rows: 1
@@ -438,6 +442,49 @@ wrong-bank fault again on a core of 71,701 um2, and the core bench read -21.9 fC
      - 0.8485; 0.8293
      - 1.1880; 1.1302
 
+The iref_loop bench of the core configuration (benches/iref_core.sp) holds bias and iref with
+core in the dead time: I_C in the dummy leg, both banks in reset, sense B on, the choppers at
+rest and VTH held at 0.4 V. iref's outputs load core as the top cell wires them, with the top
+cell's wire loads on iref's nets, which make copies from spice/dilrelaxclock.spice. The loop is
+broken at the OTA's feedback gate, in a copy of iref whose MI1 gate is a port of its own
+(benches/loop_break.py), and a series voltage and a shunt current injected there give the loop
+gain by Middlebrook's combination, T = (T_v T_i - 1)/(T_v + T_i + 2). The deck runs codes 0, 64
+and 127 and prints the worst, and the row runs it at 1.08 V, 1.2 V and 1.32 V at each corner, so
+fast transistors at 125 C and 1.08 V are one of its points. benches/iref_loop.sp runs the same
+control section on the schematic core for the locked row of the models configuration. The
+section is tested on a known two-pole loop of controlled sources, which it returns within 0.2 deg,
+and on positive feedback, which must fail (tests/test_loop_gain.py). The deck sets rshunt 1e10,
+because an operating point on the extraction otherwise fell back to gmin stepping at a floating
+plate and took about 2 minutes instead of 7 s.
+
+.. list-table:: V-I loop phase margin (deg), worst of codes 0, 64 and 127, CI run of commit f627d23
+   :header-rows: 1
+
+   * - Corner
+     - Extracted core, 1.08 V
+     - Extracted core, 1.2 V
+     - Extracted core, 1.32 V
+     - Schematic core, corner supply
+   * - tt
+     - 61.0
+     - 61.0
+     - 60.9
+     - 64.0
+   * - ss_cold
+     - 60.8
+     - 60.8
+     - 60.8
+     - 64.3
+   * - ff_hot
+     - 61.2
+     - 61.2
+     - 61.1
+     - 64.1
+
+The loop crosses unity at 2.4 MHz to 3.7 MHz over the corners and crossings. With 50 fF added on
+VR the extracted loop keeps 53.4 deg at worst, so a new drawing of the core may add at most 50 fF
+to the 4 fF of wiring that VR carries now (design notes, V-I loop margin on the drawn core).
+
 scripts/rulecheck.py derives N+ and the ties as the kit's DRC deck does (N+ is Activ under
 neither pSD nor nSD:block, outside NWell and PWell:block), and asks of a tie a contact under Metal1
 as well. It checks every part of an N+ area against a round 20 um reach, where the kit's LU.b only
@@ -456,33 +503,13 @@ and the core is listed as pending. The extracted function runs took 366 s to 378
 Figures of the CI run
 ---------------------
 
-The runs are ``bash .ci/run`` on fresh clones with an empty HOME, on 8 cores, made on
-2026-12-26. The run of commit 4f36d71 (52 min 45 s, with make crossings, make startup-corners
-and, for its first 23 minutes, make mismatch-drift running beside it at nice 19) ended 'SIGNOFF
-FAIL': 8 of the 10 mismatch runs of the span bench exited with signal 15, because the command
-that stopped make mismatch-drift matched every process running the span bench, the CI's own
-included. In that run the drift rows were met, so they could no longer stand on the pending
-list, where a row with nothing failing under it is itself a failure; commit 8f6b88d took them
-off and changed nothing else that a bench reads. Its run took 41 min 50 s and ended 'SIGNOFF
-OPEN' (spec 15 of 22 items passed in 2470 s, every other item on the pending list; faults and
-lock passed). The figures in the tables are those of the run of 4f36d71; the run of 8f6b88d
-printed the same figures in every run folder of trim, function, startup, supply, error_loop,
-iref_loop, jitter and pushing (compared line by line), and its span runs are the ones given.
-The run of commit f4fa1f0, which adds the drawn core (42 min 39 s, empty HOME), ended 'SIGNOFF
-OPEN' for both configurations: core with drc, lvs, pex, lock and the wrong-bank fault passed and
-core_injection open, and dilrelaxclock with spec 15 of 22 items passed in 2488 s, faults and lock
-passed. Its rows moved by at most 0.015 % from the run of 8f6b88d, through the string's widths on
-a 10 nm grid and CINTLOW in two units: freq_low_trimmed +0.137 %, freq_high_trimmed -0.569 %,
-drift_low -0.994 %, drift_high +1.501 %, trim_span_mismatch 20.50 %, loop phase margin 77.5 deg,
-with the same codes (65, 31 and 109). The run of commit bdf0a6c, which adds the hold switch on
-C_INT's switched section (54 min 58 s, empty HOME), ended 'SIGNOFF OPEN' for both configurations
-in the same way (core_injection -21.9 fC to -23.2 fC on the new layout, spec 15 of 22 items
-passed in 3188 s). Its rows moved by at most 0.01 % from the run of f4fa1f0: freq_low_trimmed
-+0.136 %, freq_high_trimmed -0.562 %, drift_low -0.995 %, drift_high +1.499 %, trim_span 6.19 %,
-loop phase margin 77.4 deg, with the same codes, and the trim bench's offset_mv read within
-0.03 mV of the table below. The tables list what each bench printed in its run folder
-(build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that clone). Every figure comes from the
-schematic netlists.
+The run is ``bash .ci/run`` on a fresh clone of commit f627d23 with an empty HOME, on 8 cores,
+made on 2026-12-27. It took 46 min 2 s and ended 'SIGNOFF OPEN' for both configurations: core
+with drc, lvs, pex, lock and the wrong-bank fault passed, iref_phase_margin met and
+core_injection open; dilrelaxclock with spec 15 of 22 items passed in 2660 s, every other item
+on the pending list, and faults and lock passed. The tables list what each bench printed in its
+run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that clone). Every figure of the
+dilrelaxclock configuration comes from the schematic netlists.
 
 .. list-table:: Trim bench, error from the target (%) and offset_mv
    :header-rows: 1
@@ -494,52 +521,52 @@ schematic netlists.
      - offset_mv
    * - tt, 27 C, 1.2 V
      - 65
-     - +0.01
-     - -0.23
-     - +0.88
+     - +0.04
+     - -0.29
+     - +0.97
    * - tt, -40 C, 1.08 V / 1.32 V
      - 65
-     - +0.08 / +0.01
-     - +0.45 / +0.76
-     - +0.19 / +0.43
+     - +0.13 / +0.05
+     - +0.36 / +0.67
+     - +0.28 / +0.53
    * - tt, 125 C, 1.08 V / 1.32 V
      - 65
-     - -0.73 / -0.86
-     - -1.23 / -1.20
-     - +2.32 / +2.23
+     - -0.88 / -0.86
+     - -1.39 / -1.22
+     - +2.45 / +2.38
    * - ss_cold, 27 C, 1.2 V
      - 31
-     - +0.09
-     - +0.33
-     - +0.76
+     - +0.12
+     - +0.29
+     - +0.83
    * - ss_cold, -40 C, 1.08 V / 1.32 V
      - 31
-     - +0.32 / +0.20
-     - +1.35 / +1.51
-     - +0.06 / +0.34
+     - +0.37 / +0.23
+     - +1.30 / +1.45
+     - +0.12 / +0.41
    * - ss_cold, 125 C, 1.08 V / 1.32 V
      - 31
-     - -0.79 / -0.98
-     - -1.22 / -1.28
-     - +1.99 / +2.06
+     - -0.92 / -0.97
+     - -1.34 / -1.29
+     - +2.07 / +2.15
    * - ff_hot, 27 C, 1.2 V
      - 109
-     - +0.13
-     - -0.58
-     - +1.29
+     - +0.16
+     - -0.67
+     - +1.47
    * - ff_hot, -40 C, 1.08 V / 1.32 V
      - 109
-     - -0.06 / +0.03
-     - -0.63 / +0.19
-     - +0.85 / +0.65
+     - -0.03 / +0.07
+     - -0.85 / +0.04
+     - +1.07 / +0.82
    * - ff_hot, 125 C, 1.08 V / 1.32 V
      - 109
-     - +0.12 / +0.04
-     - -1.01 / -1.02
-     - +2.03 / +1.53
+     - -0.13 / +0.01
+     - -1.38 / -1.06
+     - +2.25 / +1.82
 
-drift_low is met with -0.98 % at its worst (ss_cold, 125 C, 1.32 V) against +-2.5 %, and
-drift_high with +1.51 % (ss_cold, -40 C, 1.32 V) against +-3.5 %. offset_mv still moves by about
+drift_low is met with -0.97 % at its worst (ss_cold, 125 C, 1.32 V) against +-2.5 %, and
+drift_high with +1.45 % (ss_cold, -40 C, 1.32 V) against +-3.5 %. offset_mv still moves by about
 2 mV between -40 C and 125 C at each corner, against the +-0.4 mV asked of it, and stays on the
 pending list.
 
@@ -551,44 +578,44 @@ pending list.
      - ss_cold
      - ff_hot
    * - function, duty (%); alternation of successive periods, worst range (%)
-     - 50.16; 0.015
+     - 50.16; 0.016
      - 50.21; 0.017
      - 50.15; 0.006
    * - function, f_high over f_low at code 64
-     - 7.980
-     - 8.171
+     - 7.973
+     - 8.161
      - 7.883
    * - span, cover (%)
-     - 20.8; 20.46 to 22.69 over the 10 mismatch samples (run of 8f6b88d)
-     - 19.4
+     - 20.9; 20.25 to 22.38 over the 10 mismatch samples
+     - 19.3
      - 6.2
    * - startup, within 1 % of final, low and high range (us)
-     - 17.09, 11.36
-     - 17.10, 11.41
-     - 16.04, 11.20
+     - 17.20, 11.30
+     - 17.25, 11.37
+     - 16.11, 11.12
    * - startup, shortest half period after EN over the final one: power-up low, power-up high,
        restart into low after RANGE, restart into high after RANGE, EN toggle on the high range
-     - 0.9995, 0.9968, 1.0006, 0.9968, 0.9968
-     - 0.9994, 0.9957, 1.0006, 0.9958, 0.9958
-     - 0.9995, 0.9962, 0.9997, 0.9947, 0.9960
+     - 0.9995, 0.9967, 1.0006, 0.9967, 0.9968
+     - 0.9994, 0.9957, 1.0007, 0.9957, 0.9957
+     - 0.9995, 0.9962, 0.9999, 0.9944, 0.9960
    * - pushing, low range (%/V, stretch)
-     - 0.147
-     - 0.314
-     - 0.140
+     - 0.146
+     - 0.318
+     - 0.189
    * - error_loop, phase margin (deg)
-     - 77.4
-     - 77.8
-     - 78.4
-   * - iref_loop, phase margin (deg)
-     - 57.0
-     - 56.2
-     - 57.3
+     - 77.5
+     - 77.9
+     - 78.1
+   * - iref_loop, phase margin on the schematic core (deg)
+     - 64.0
+     - 64.3
+     - 64.1
    * - jitter, estimate (% rms, stretch)
-     - 0.140
-     - 0.152
-     - 0.164
+     - 0.143
+     - 0.154
+     - 0.166
    * - supply, low and high range (uA)
-     - 15.00, 21.84
+     - 15.09, 21.93
      -
      -
 
@@ -596,10 +623,9 @@ The jitter estimate treats the chopped first stage as free of flicker noise belo
 frequency (half the clock rate): there its input noise is taken at its density at the chopping
 frequency. The bench takes that floor for the whole noise referred to the input, so the second
 stage's and the bias cell's noise, which are not chopped, are referred through the first stage's
-small gain at 500 kHz and overstated below it. Pushing is now under its 0.5 %/V stretch limit at
-all three corners.
+small gain at 500 kHz and overstated below it.
 
-.. list-table:: CPU time per bench in the run of bdf0a6c, beside the estimate from its run lengths
+.. list-table:: CPU time per bench in the run of f627d23, beside the estimate from its run lengths
    :header-rows: 1
 
    * - Bench
@@ -610,72 +636,65 @@ all three corners.
      - Estimate (s)
    * - bias_start
      - 6
-     - 9
-     - 3
+     - 12
+     - 4
      - decks
-     - 
+     -
    * - error_loop
      - 3
-     - 760
-     - 288
+     - 690
+     - 238
      - 70 / 16
      - 773
    * - function
      - 3
-     - 633
-     - 220
+     - 481
+     - 165
      - 58 / 12
-     - 598
+     - 603
    * - iref_loop
      - 3
-     - 2
-     - 1
+     - 17
+     - 6
      - decks
-     - 
+     -
    * - jitter
      - 3
-     - 46
-     - 17
+     - 49
+     - 18
      - decks
-     - 
+     -
    * - pushing
      - 3
-     - 564
-     - 201
+     - 505
+     - 174
      - 116 / 0
      - 615
    * - span
      - 13
-     - 4722
-     - 426
+     - 4374
+     - 392
      - 475 / 87
-     - 4662
+     - 4658
    * - startup
      - 3
-     - 5516
-     - 1985
+     - 4446
+     - 1590
      - 192 / 195
      - 5834
    * - supply
      - 1
-     - 177
-     - 177
+     - 173
+     - 173
      - 19 / 4
      - 196
    * - trim
      - 15
-     - 8058
-     - 674
-     - 1218 / 78
-     - 8395
+     - 7302
+     - 608
+     - 1306 / 78
+     - 8860
 
 The estimate is 5.3 s of CPU per simulated microsecond on the low range and 24.7 s on the high
-range (scripts/cpu_times.py). The benches used 20,487 s against an estimate of 21,073 s, and the
-run took 54 min 58 s, over the 45 minutes of the plan. The host ran slower than in the earlier runs
-of this landing's day: after the run the function bench at tt took 222.0 s of CPU on the netlists
-of commit dfc10b6 and 223.5 s on those of bdf0a6c, the two side by side on an otherwise idle
-host, where the CI run of dfc10b6 spent 413 s on its three corners (36 min 32 s for the whole run,
-14,530 s of CPU). The two netlists cost the same, so the hold switch is not the cause, and every
-bench grew by a similar factor. The startup bench's
-longest run (1,985 s, a high-range record with its restart into the low range) ended last, about
-54 minutes into the run (design notes, CI time with the longer start-up records).
+range (scripts/cpu_times.py). The benches used 18,049 s against an estimate of 21,539 s for the
+command benches, and the run took 46 min 2 s, over the 45 minutes of the plan and the 30-minute aim.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
-SOURCES = {"schematic": "schematic", "model": "model", "extracted": "extracted layout"}
+SOURCES = {"schematic": "schematic", "model": "model", "extracted": "extracted layout", "layout": "extracted layout"}
 
 
 def limit_text(row):
@@ -39,12 +39,12 @@ def pending_keys(path):
     return keys
 
 
-def table(limits, values, pending):
+def table(limits, values, pending, config="dilrelaxclock"):
     lines = ["| Row | Limit | Worst | Unit | Where | From | Status |", "|---|---|---|---|---|---|---|"]
     for row in limits["spec"]:
         name = row["name"]
         found = [(item["where"], float(item["value"]), item["netlist"]) for item in values if item["row"] == name]
-        open_row = f"dilrelaxclock:spec:{name}" in pending
+        open_row = f"{config}:spec:{name}" in pending
         if not found:
             status = "no figure, pending" if open_row else "no figure"
             lines.append(f"| {name} | {limit_text(row)} | none | {row.get('unit', '')} | | | {status} |")
@@ -67,19 +67,27 @@ def main():
     parser.add_argument("--run", required=True, help="words naming the run, such as its commit and date")
     parser.add_argument("--values", default="build/signoff/dilrelaxclock/spec/values.csv")
     parser.add_argument("--limits", default="signoff/dilrelaxclock.limits.toml")
+    parser.add_argument("--core-values", default="build/signoff/core/spec/values.csv")
+    parser.add_argument("--core-limits", default="signoff/core.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args()
 
-    limits = tomllib.loads(Path(args.limits).read_text())
-    with open(args.values, newline="") as handle:
-        values = list(csv.DictReader(handle))
-    if not values:
-        print(f"no values in {args.values}", file=sys.stderr)
-        return 1
+    pending = pending_keys(args.pending)
+    tables = []
+    for config, limits_path, values_path in [("dilrelaxclock", args.limits, args.values),
+                                             ("core", args.core_limits, args.core_values)]:
+        limits = tomllib.loads(Path(limits_path).read_text())
+        with open(values_path, newline="") as handle:
+            values = list(csv.DictReader(handle))
+        if not values:
+            print(f"no values in {values_path}", file=sys.stderr)
+            return 1
+        tables.append(table(limits, values, pending, config))
 
     text = f"Figures of {args.run}, worst case over the corners and conditions of each row.\n\n"
-    text += table(limits, values, pending_keys(args.pending))
+    text += tables[0]
+    text += "\n\nThe drawn core's own rows (signoff/core.toml), on its extracted netlist:\n\n" + tables[1]
     readme = Path(args.readme).read_text()
     if BEGIN not in readme or END not in readme:
         print(f"{args.readme} has no results table markers", file=sys.stderr)

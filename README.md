@@ -93,24 +93,24 @@ new drawing of the core may add.
 ## Results
 
 <!-- results table: written by scripts/results_table.py -->
-Figures of the CI run of commit bdf0a6c (bash .ci/run on a fresh clone, 2026-12-26, 54 min 58 s on 8 cores), worst case over the corners and conditions of each row.
+Figures of the CI run of commit f627d23 (bash .ci/run on a fresh clone, 2026-12-27, 46 min 2 s on 8 cores), worst case over the corners and conditions of each row.
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
 | function_typical | 45 to 55 | 50.16 | % | tt | schematic | met |
 | function | 45 to 55 | 50.21 | % | ss_cold | schematic | met |
-| freq_low_trimmed | -0.5 to 0.5 | 0.1363 | % | ff_hot temp=27 vdd=1.2 | schematic | met |
-| freq_high_trimmed | -1.5 to 1.5 | -0.5624 | % | ff_hot temp=27 vdd=1.2 | schematic | met |
-| drift_low | -2.5 to 2.5 | -0.9947 | % | ss_cold temp=125 vdd=1.32 | schematic | met |
-| drift_high | -3.5 to 3.5 | 1.499 | % | ss_cold temp=-40 vdd=1.32 | schematic | met |
-| trim_span | at least 0 | 6.194 | % | ff_hot temp=27 vdd=1.2 | schematic | met |
-| trim_span_mismatch | at least 0 | 20.5 | % | tt temp=27 vdd=1.2 sample 7 | schematic | met |
-| supply_low | at most 20 | 15 | uA | tt | schematic | met |
-| supply_high | at most 60 | 21.84 | uA | tt | schematic | met |
-| startup_low | at most 50 | 17.09 | us | ss_cold | schematic | met |
-| startup_high | at most 50 | 11.41 | us | ss_cold | schematic | met |
-| iref_phase_margin | at least 45 | 56.23 | deg | ss_cold | schematic | met |
-| loop_phase_margin | at least 45 | 77.39 | deg | tt | schematic | met |
+| freq_low_trimmed | -0.5 to 0.5 | 0.1557 | % | ff_hot temp=27 vdd=1.2 | schematic | met |
+| freq_high_trimmed | -1.5 to 1.5 | -0.6727 | % | ff_hot temp=27 vdd=1.2 | schematic | met |
+| drift_low | -2.5 to 2.5 | -0.9655 | % | ss_cold temp=125 vdd=1.32 | schematic | met |
+| drift_high | -3.5 to 3.5 | 1.446 | % | ss_cold temp=-40 vdd=1.32 | schematic | met |
+| trim_span | at least 0 | 6.172 | % | ff_hot temp=27 vdd=1.2 | schematic | met |
+| trim_span_mismatch | at least 0 | 20.25 | % | tt temp=27 vdd=1.2 sample 7 | schematic | met |
+| supply_low | at most 20 | 15.09 | uA | tt | schematic | met |
+| supply_high | at most 60 | 21.93 | uA | tt | schematic | met |
+| startup_low | at most 50 | 17.25 | us | ss_cold | schematic | met |
+| startup_high | at most 50 | 11.37 | us | ss_cold | schematic | met |
+| iref_phase_margin | at least 45 | 64.03 | deg | tt | schematic | met |
+| loop_phase_margin | at least 45 | 77.51 | deg | tt | schematic | met |
 | bias_startup | at most 5 | 0 | us | tt ramp_us=10 | schematic | met |
 | trim_search | -1 to 1 | none | code | | | no figure, pending |
 | model_agreement | -0.5 to 0.5 | none | % | | | no figure, pending |
@@ -119,8 +119,15 @@ Figures of the CI run of commit bdf0a6c (bash .ci/run on a fresh clone, 2026-12-
 | flow_setup_slack | at least 0 | none | ns | | | no figure, pending |
 | flow_hold_slack | at least 0 | none | ns | | | no figure, pending |
 | flow_route | 0 to 0 | none | count | | | no figure, pending |
-| jitter | at most 0.05 | 0.1636 | % | ff_hot | schematic | not met (stretch) |
-| pushing | at most 0.5 | 0.3157 | %/V | ss_cold temp=27 | schematic | met (stretch) |
+| jitter | at most 0.05 | 0.1659 | % | ff_hot | schematic | not met (stretch) |
+| pushing | at most 0.5 | 0.318 | %/V | ss_cold temp=27 | schematic | met (stretch) |
+
+The drawn core's own rows (signoff/core.toml), on its extracted netlist:
+
+| Row | Limit | Worst | Unit | Where | From | Status |
+|---|---|---|---|---|---|---|
+| core_injection | -0.3 to 0.3 | -23.09 | fC | ff_hot | extracted layout | not met, pending |
+| iref_phase_margin | at least 45 | 60.76 | deg | ss_cold vdd=1.32 | extracted layout | met |
 <!-- end of results table -->
 
 ## Use
