@@ -35,13 +35,20 @@ Rchopb chopb 0 1k
 Rchopbn high chopbn 1k
 Vthreshold vth 0 0.4
 
-Vtrim6 trim6 0 {vdd}
-Vtrim5 trim5 0 0
-Vtrim4 trim4 0 0
-Vtrim3 trim3 0 0
-Vtrim2 trim2 0 0
-Vtrim1 trim1 0 0
-Vtrim0 trim0 0 0
+Vtrim6 trimsource6 0 {vdd}
+Vtrim5 trimsource5 0 0
+Vtrim4 trimsource4 0 0
+Vtrim3 trimsource3 0 0
+Vtrim2 trimsource2 0 0
+Vtrim1 trimsource1 0 0
+Vtrim0 trimsource0 0 0
+Rtrim6 trimsource6 trim6 1k
+Rtrim5 trimsource5 trim5 1k
+Rtrim4 trimsource4 trim4 1k
+Rtrim3 trimsource3 trim3 1k
+Rtrim2 trimsource2 trim2 1k
+Rtrim1 trimsource1 trim1 1k
+Rtrim0 trimsource0 trim0 1k
 
 Xcore vdd 0 en range nbias pbias vr ich it1 it2 it3 it4 drive
 + steera steerd steerb sensea senseb reseta resetb chopa chopan chopb chopbn
@@ -54,7 +61,7 @@ Csnb snb 0 3f
 .control
 set num_threads=1
 let worst = 180
-let lowest_unity = 1e12
+let worst_unity = 0
 foreach code 0 64 127
   let bits = $code
   foreach bit 6 5 4 3 2 1 0
@@ -96,11 +103,9 @@ foreach code 0 64 127
   echo "dc_gain_code{$code}_db = $&dc_gain_db"
   if margin < worst
     let worst = margin
-  end
-  if unity_hz < lowest_unity
-    let lowest_unity = unity_hz
+    let worst_unity = unity_hz
   end
 end
 echo "phase_margin_deg = $&worst"
-echo "unity_gain_hz = $&lowest_unity"
+echo "unity_gain_hz = $&worst_unity"
 .endc

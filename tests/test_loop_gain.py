@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -7,7 +6,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # a two-pole loop of controlled sources, broken between a 10 kOhm return side and a forward
 # input of 100 kOhm and 1 pF, with the supply and trim sources that the control section alters
