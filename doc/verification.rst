@@ -387,7 +387,7 @@ Drawn core
 ----------
 
 ``make layout`` runs layout/core.tcl in Magic and adds the rppd EXTBlock (layout/extblock.py);
-it writes build/layout/core.gds (129 um by 550 um, 71,251 um2 in the CI run of commit f627d23).
+it writes build/layout/core.gds (129 um by 550 um, 71,251 um2 in the CI run of commit 401e58d).
 Its own configuration, signoff/core.toml (kind analog), holds drc, lvs and pex on core alone, the
 core bench at the three corners, the V-I converter's loop on the extraction, and the wrong-bank
 fault. ``make rulecheck`` measures LU.b and
@@ -399,7 +399,7 @@ The figures below are from runs on the working tree of the landing that adds the
 signoff/core.toml core --corner CORNER`` with and without ``--schematic``, and the function
 bench run as ``DILRELAX_CORE=build/extracted/core.spice python3 -m benches.function`` at each
 corner (netlist from ``signoff extract signoff/core.toml core``). With the hold switch on
-C_INT's switched section and the ready detector beside the string (CI run of commit f627d23),
+C_INT's switched section and the ready detector beside the string (CI run of commit 401e58d),
 drc, lvs, pex, the rule check and the wrong-bank fault pass on a core of 71,251 um2, and the core
 bench reads -21.8 fC to -23.1 fC with 719 fF to 816 fF of high-range bank. The function bench
 was not rerun on these extractions.
@@ -457,7 +457,7 @@ and on positive feedback, which must fail (tests/test_loop_gain.py). The deck se
 because an operating point on the extraction otherwise fell back to gmin stepping at a floating
 plate and took about 2 minutes instead of 7 s.
 
-.. list-table:: V-I loop phase margin (deg), worst of codes 0, 64 and 127, CI run of commit f627d23
+.. list-table:: V-I loop phase margin (deg), worst of codes 0, 64 and 127, CI run of commit 401e58d
    :header-rows: 1
 
    * - Corner
@@ -503,13 +503,15 @@ and the core is listed as pending. The extracted function runs took 366 s to 378
 Figures of the CI run
 ---------------------
 
-The run is ``bash .ci/run`` on a fresh clone of commit f627d23 with an empty HOME, on 8 cores,
-made on 2026-12-27. It took 46 min 2 s and ended 'SIGNOFF OPEN' for both configurations: core
+The run is ``bash .ci/run`` on a fresh clone of commit 401e58d with an empty HOME, on 8 cores,
+made on 2026-12-27. It took 49 min 25 s and ended 'SIGNOFF OPEN' for both configurations: core
 with drc, lvs, pex, lock and the wrong-bank fault passed, iref_phase_margin met and
-core_injection open; dilrelaxclock with spec 15 of 22 items passed in 2660 s, every other item
+core_injection open; dilrelaxclock with spec 15 of 22 items passed in 2857 s, every other item
 on the pending list, and faults and lock passed. The tables list what each bench printed in its
 run folder (build/signoff/dilrelaxclock/spec/BENCH/RUN/ of that clone). Every figure of the
-dilrelaxclock configuration comes from the schematic netlists.
+dilrelaxclock configuration comes from the schematic netlists. The run of commit f627d23, which
+differs only in the iref loop deck and its test, printed the same figures in every run folder, in
+46 min 2 s and 18,049 s of bench CPU time.
 
 .. list-table:: Trim bench, error from the target (%) and offset_mv
    :header-rows: 1
@@ -625,7 +627,7 @@ frequency. The bench takes that floor for the whole noise referred to the input,
 stage's and the bias cell's noise, which are not chopped, are referred through the first stage's
 small gain at 500 kHz and overstated below it.
 
-.. list-table:: CPU time per bench in the run of f627d23, beside the estimate from its run lengths
+.. list-table:: CPU time per bench in the run of 401e58d, beside the estimate from its run lengths
    :header-rows: 1
 
    * - Bench
@@ -636,65 +638,65 @@ small gain at 500 kHz and overstated below it.
      - Estimate (s)
    * - bias_start
      - 6
-     - 12
-     - 4
+     - 9
+     - 2
      - decks
      -
    * - error_loop
      - 3
-     - 690
-     - 238
+     - 673
+     - 234
      - 70 / 16
      - 773
    * - function
      - 3
-     - 481
-     - 165
+     - 615
+     - 208
      - 58 / 12
      - 603
    * - iref_loop
      - 3
-     - 17
-     - 6
+     - 12
+     - 4
      - decks
      -
    * - jitter
      - 3
-     - 49
+     - 50
      - 18
      - decks
      -
    * - pushing
      - 3
-     - 505
-     - 174
+     - 501
+     - 177
      - 116 / 0
      - 615
    * - span
      - 13
-     - 4374
-     - 392
+     - 4860
+     - 429
      - 475 / 87
      - 4658
    * - startup
      - 3
-     - 4446
-     - 1590
+     - 4684
+     - 1670
      - 192 / 195
      - 5834
    * - supply
      - 1
-     - 173
-     - 173
+     - 178
+     - 178
      - 19 / 4
      - 196
    * - trim
      - 15
-     - 7302
-     - 608
+     - 7835
+     - 641
      - 1306 / 78
      - 8860
 
 The estimate is 5.3 s of CPU per simulated microsecond on the low range and 24.7 s on the high
-range (scripts/cpu_times.py). The benches used 18,049 s against an estimate of 21,539 s for the
-command benches, and the run took 46 min 2 s, over the 45 minutes of the plan and the 30-minute aim.
+range (scripts/cpu_times.py). The benches used 19,417 s against an estimate of 21,539 s for the
+command benches, and the run took 49 min 25 s, over the 45 minutes of the plan and the 30-minute aim.

@@ -93,7 +93,7 @@ new drawing of the core may add.
 ## Results
 
 <!-- results table: written by scripts/results_table.py -->
-Figures of the CI run of commit f627d23 (bash .ci/run on a fresh clone, 2026-12-27, 46 min 2 s on 8 cores), worst case over the corners and conditions of each row.
+Figures of the CI run of commit 401e58d (bash .ci/run on a fresh clone, 2026-12-27, 49 min 25 s on 8 cores), worst case over the corners and conditions of each row.
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
